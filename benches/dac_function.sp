@@ -10,6 +10,10 @@ vsupply vdd 0 dc {vdd}
 vlogic vdd_logic 0 dc {vdd}
 venable en_in 0 dc 0
 
+* At slow the kit's MOS models stall with 'timestep too small' on a quiet pin at the
+* 10 us code edge with the default 1 pA abstol. 10 pA is 3e-4 of a ladder LSB current.
+.option abstol=1e-11 chgtol=1e-15
+
 .control
 set num_threads=1
 save v(out)

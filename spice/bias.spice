@@ -28,10 +28,13 @@ XMC2D pmos_gate cascode_gate wide_drain vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p
 * Cascode gate
 * Two stacked diodes set the cascode gate, the upper one at the unit current density and the
 * lower one at half of it. The mirror drains then sit within 40 mV of the XMN1 drain at every
-* corner, and the outputs barely move with supply.
-XMPC cascode_gate pmos_gate pmos_source vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ half of XMPA, 2.5 uA
-XMBTOP cascode_gate cascode_gate cascode_mid vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ half unit at half current
-XMBBOT cascode_mid cascode_mid vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ double width lowers the gate for cascode headroom
+* corner, and the outputs barely move with supply. The branch runs at the full unit current:
+* at half of it gmin stepping held this node in a false low state at slow_cold.
+XMPC cascode_gate pmos_gate pmos_source vdd sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ same as XMPA, 5 uA
+XMBTOPA cascode_gate cascode_gate cascode_mid vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ two half units, unit density
+XMBTOPB cascode_gate cascode_gate cascode_mid vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ two half units, unit density
+XMBBOTA cascode_mid cascode_mid vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ two units, half density lowers the gate for cascode headroom
+XMBBOTB cascode_mid cascode_mid vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ two units, half density lowers the gate for cascode headroom
 
 * Power-down pulls
 XMOFFN nmos_gate enable_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, only holds a gate
