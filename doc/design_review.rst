@@ -24,12 +24,12 @@ First review
      - REFN was solved with the ladder returned to ground, which put code 512 9.8 mV high.
      - high
      - REFN is solved from the whole REF load, now ladder and the lower-resistance divider: 0.848 V. R_F is 24.0 kOhm and R_INJ 9.23 kOhm, both built from the ladder's unit, and the divider ratio is 13/44.
-     - ``dac_static`` at typical without mismatch: code 512 at 0.5478 V, 2.4 mV above 0.5453 V, so the systematic part is 0.4 mV over the 2 mV budget. ``dac_span`` at 1.08 V: 0.191 and 0.904 V. Over 30 mismatch samples the worst code-512 error is 8.0 mV against the 30 mV row.
+     - ``dac_function`` at typical without mismatch: code 512 at 0.5478 V, 2.5 mV above 0.5453 V, so the systematic part is 0.5 mV over the 2 mV budget. ``dac_span`` at 1.08 V: 0.191 and 0.904 V. Over 30 mismatch samples the worst code-512 error is 7.3 mV against the 30 mV row.
    * - R3
      - Settling was budgeted as one pole with no slewing, and misses 1.5 us at slow.
      - medium
      - Opamp GBW 6.4 MHz at slow (11 MHz typical), C_F sized by ``main_loop``.
-     - ``dac_settling``, both edges: 0.60 us at typical, 0.76 us at slow and 0.72 us at fast; open at slow_cold.
+     - ``dac_settling``, both edges: 0.60 us at typical, 0.76 us at slow, 0.72 us at fast and 1.02 us at slow_cold.
    * - R4
      - The opamp noise allocation ignored the rise of thermal noise with a constant-gm bias at 125 C.
      - medium
@@ -39,17 +39,17 @@ First review
      - Cutting B's whole bias to save power raises its noise past the row.
      - medium
      - B is the same cell as A at the same bias.
-     - ``dac_power`` 324 uW at typical against 600. ``buffer_loop`` and ``opamp_noise`` run B's cell at its own bias.
+     - ``dac_power`` 326 uW at typical against 600. ``buffer_loop`` and ``opamp_noise`` run B's cell at its own bias.
    * - R6
      - In power-down REF unloads and VCMF charges; DUMP and VP drift towards REF through the termination switch.
      - medium
      - The termination switch opens with EN low, the opamps pull OUT and VP to VSS. With the 39 kOhm divider VCMF settles in well under 1 us, so the wake-up is set by the bias and the opamps.
-     - ``dac_wakeup``: OUT within 0.5 LSB 1.05 us after EN rises at typical and 1.21 us at slow; after a 1 us supply ramp 0.87 us at typical and 1.26 us at slow.
+     - ``dac_wakeup``: OUT within 0.5 LSB 0.96 us after EN rises at typical and 1.19 us at slow; after a 1 us supply ramp 0.81 us at typical and 1.25 us at slow.
    * - R7
      - Start-up timed from the end of a slow ramp comes out negative; a start-up that needs a fast ramp passes a 1 us ramp.
      - medium
      - Timed from VDD at 95 %, zero if already settled, worst of a 1 us ramp, a 100 us ramp and EN rising.
-     - ``bias_startup``: 0.15 us at typical, 0.39 us at slow.
+     - ``bias_startup``: 0.24 us at typical, 0.40 us at slow, 0.25 us at fast and 0.39 us at slow_cold.
    * - R8
      - A matching rule of 0.15 % per leg fails the DNL row in 42 % of seed sets.
      - low
@@ -72,14 +72,14 @@ Second review
      - 2 MOhm with 10 pF is a 20 us time constant, an 8 kHz corner. The filter's kT/C noise, 20 uVrms, lies mostly in the band and reaches OUT with a gain of about 4.25: 84 uVrms against the 60 uVrms row.
      - high
      - Low-resistance divider, 39 kOhm in all (8.1 kOhm source resistance), no series resistor, 10 pF kept on the tap. REFN, R_F and R_INJ solved again. Its thermal noise is 12 nV/rtHz at VCMF, flat over the band.
-     - ``dac_noise``: 38.0 uVrms at typical and 45.8 at slow, divider share 15.6 and 18.7 uVrms. ``cmdiv_ac``: corner 1.85 MHz, 11.8 nV/rtHz at 10 kHz. At slow_cold the operating point does not converge (listed in ``signoff/pending``).
+     - ``dac_noise``: 38.0 uVrms at typical, 45.8 at slow and 35.4 at slow_cold, divider share 15.6 uVrms at typical and 18.7 at slow. ``cmdiv_ac``: corner 1.85 MHz, 11.8 nV/rtHz at 10 kHz.
    * - S2
      - No bench checked the order or weights of the binary bits, so swapped bits D6 and D5 (code 63 giving 95 LSB and code 64 giving 32) would pass every row.
      - medium
      - ``dac_function`` steps through both sides of every binary carry (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) as well as the major carries, and ``min_step_lsb`` takes the signed step.
-     - ``tests/test_transfer.py`` swaps bits 5 and 6 and bits 2 and 3 in a model transfer and finds steps of -63 and -7 LSB. ``dac_function``: smallest step 0.91 LSB at typical and 0.78 at fast.
+     - ``tests/test_transfer.py`` swaps bits 5 and 6 and bits 2 and 3 in a model transfer and finds steps of -63 and -7 LSB. ``dac_function``: smallest step 0.91 LSB at typical, 0.92 at slow, 0.78 at fast and 0.95 at slow_cold.
    * - S3
      - B's output NMOS carries the least current at code 0, so its second pole is lowest there; a buffer bench at code 1023 alone would miss it.
      - medium
      - ``buffer_loop`` runs codes 0 and 1023 and reports the lower margin.
-     - ``buffer_loop`` at typical: 86 degrees at code 0 and 87 at code 1023; the lowest of typical, slow and fast is 81 degrees at fast, code 0. At slow_cold the operating point does not converge (listed in ``signoff/pending``).
+     - ``buffer_loop`` at typical: 86 degrees at code 0 and 87 at code 1023; the lowest of the four corners is 81 degrees at fast, code 0, and slow_cold gives 89 degrees.

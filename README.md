@@ -33,27 +33,27 @@ With I_U the LSB current of the ladder and a code bit of 1 steering its leg to V
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/twigdac.toml` on a clean clone, all on the transistor-level schematic (no layout is drawn yet), with junction areas and estimated wire loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 125 C, passives wcs; fast is ff, 1.32 V, -40 C, passives bcs; slow_cold is ss, 1.08 V, -40 C, passives wcs. A dash is a run that gave no figure; every such row is listed in `signoff/pending` with its reason.
+Figures from the CI run of `signoff run signoff/twigdac.toml` on a clean clone, all on the transistor-level schematic (no layout is drawn yet), with junction areas and estimated wire loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 125 C, passives wcs; fast is ff, 1.32 V, -40 C, passives bcs; slow_cold is ss, 1.08 V, -40 C, passives wcs. Every row with a limit is met at every corner where it applies.
 
 | Row | Limit | typical | slow | fast | slow_cold | Status |
 |---|---|---|---|---|---|---|
-| Smallest step over the code sequence (dac_function) | at least 0.2 LSB | 0.909 | - | 0.776 | - | met at typical; open at every corner |
-| Output noise, 100 Hz to 100 kHz, code 512 (dac_noise) | at most 60 uVrms | 38.0 | 45.8 | 31.5 | - | open at slow_cold |
-| DNL at the major carries, 30 mismatch samples (dac_static) | at most 0.8 LSB | 0.369 worst | | | | met |
-| Code-512 error, 30 mismatch samples (dac_static) | at most 30 mV | 7.99 worst | | | | met |
-| Span at 1.08 V (dac_span) | at least 0.68 V | 0.713 | 0.716 | 0.708 | - | open at slow_cold |
-| Output at code 0, 1.08 V (dac_span) | at least 0.15 V | 0.191 | 0.195 | 0.189 | - | open at slow_cold |
-| Output at code 1023, 1.08 V (dac_span) | at most 0.93 V | 0.904 | 0.911 | 0.897 | - | open at slow_cold |
-| Settling to 0.5 LSB, full-scale step (dac_settling) | at most 1.5 us | 0.60 | 0.76 | 0.72 | - | open at slow_cold |
-| Phase margin of A at code 1023 (main_loop) | at least 55 deg | 72.3 | 79.5 | 63.2 | 73.0 | met |
-| Phase margin of B, worse of codes 0 and 1023 (buffer_loop) | at least 55 deg | 86.0 | 89.5 | 81.1 | - | open at slow_cold |
-| Bias start-up, worst of three cases (bias_startup) | at most 5 us | 0.15 | 0.40 | 0.18 | 0.32 | met |
-| Supply power at code 512 (dac_power) | at most 600 uW | 324 | | | | met |
-| Wake-up to 0.5 LSB (dac_wakeup) | none | 1.05 us | 1.26 us | 0.78 us | 1.27 us | measured |
-| Opamp input noise, band average (opamp_noise) | none | 16.9 nV/rtHz | 20.4 | 13.9 | 15.8 | measured |
+| Smallest step over the code sequence (dac_function) | at least 0.2 LSB | 0.909 | 0.921 | 0.776 | 0.947 | met |
+| Output noise, 100 Hz to 100 kHz, code 512 (dac_noise) | at most 60 uVrms | 38.0 | 45.8 | 31.6 | 35.4 | met |
+| DNL at the major carries, 30 mismatch samples (dac_static) | at most 0.8 LSB | 0.368 worst | | | | met |
+| Code-512 error, 30 mismatch samples (dac_static) | at most 30 mV | 7.27 worst | | | | met |
+| Span at 1.08 V (dac_span) | at least 0.68 V | 0.713 | 0.716 | 0.708 | 0.716 | met |
+| Output at code 0, 1.08 V (dac_span) | at least 0.15 V | 0.191 | 0.195 | 0.189 | 0.193 | met |
+| Output at code 1023, 1.08 V (dac_span) | at most 0.93 V | 0.904 | 0.911 | 0.897 | 0.909 | met |
+| Settling to 0.5 LSB, full-scale step (dac_settling) | at most 1.5 us | 0.60 | 0.76 | 0.72 | 1.02 | met |
+| Phase margin of A at code 1023 (main_loop) | at least 55 deg | 72.3 | 79.5 | 63.2 | 72.9 | met |
+| Phase margin of B, worse of codes 0 and 1023 (buffer_loop) | at least 55 deg | 86.0 | 89.6 | 81.2 | 88.8 | met |
+| Bias start-up, worst of three cases (bias_startup) | at most 5 us | 0.24 | 0.40 | 0.25 | 0.39 | met |
+| Supply power at code 512 (dac_power) | at most 600 uW | 326 | | | | met |
+| Wake-up to 0.5 LSB (dac_wakeup) | none | 0.96 us | 1.25 us | 0.72 us | 1.16 us | measured |
+| Opamp input noise, band average (opamp_noise) | none | 16.9 nV/rtHz | 20.4 | 14.0 | 15.9 | measured |
 | Common-mode filter corner (cmdiv_ac) | none | 1.85 MHz | 1.52 MHz | 2.28 MHz | 1.56 MHz | measured |
 
-At slow_cold the whole DAC's DC operating point does not converge in ngspice, and at slow the transient of `dac_function` stops with 'timestep too small' at a code edge; both are open problems of the simulation set-up and the bias block (doc/notes). The divider's share of the output noise is 15.6 uVrms at typical and 18.7 at slow. The model, the decoder RTL and the drawn core are not built yet.
+The stretch goal of 40 uVrms of noise is met at typical, fast and slow_cold and missed at slow (45.8 uVrms). The divider's share of the output noise is 15.6 uVrms at typical and 18.7 at slow, the largest after the two opamps. Settling is slowest at slow_cold, where the rising step takes 1.02 us. The model, the decoder RTL and the drawn core are not built yet, so their rows stand in `signoff/pending`.
 
 ## Ports
 
@@ -75,7 +75,7 @@ Two commands do all the set-up and the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make setup typical` | installs the Python packages, then simulates the whole DAC at the typical corner with every bench of a specification row and prints the figures (about 5 minutes on 8 cores) |
+| `make setup typical` | installs the Python packages, then simulates the whole DAC at the typical corner with every bench of a specification row and prints the figures (about 7 minutes on 8 cores, set by `dac_function`, which took 6.2 minutes in the last CI run) |
 | `make setup test` | installs the Python packages, then runs the tests of the measurement code and of the generated bench files |
 
 `make signoff` runs `signoff run` on every configuration in `signoff/` (all corners, 30 mismatch samples, the planted fault), which is what CI does after `make test`. `signoff sim signoff/twigdac.toml BENCH --corner NAME` runs one bench at one corner while designing.
@@ -87,10 +87,12 @@ Two commands do all the set-up and the work on a fresh machine:
 | `spice/` | one subcircuit a file: `opamp`, `core`, `drivers`, `bias`, `cmdiv`, and the top cell `twigdac`, which only wires them |
 | `benches/` | plain ngspice decks, one a bench, with the shared fixture (pin inverters, reference, load) and two generated files with their generators |
 | `measure/` | the measurements that ngspice's own `meas` can't make (steps and DNL, settling, loop gain by double injection, noise shares, wake-up), run as the benches' post-processing |
-| `signoff/` | the sign-off configuration, the locked copy of the specification's limits, and the list of open items |
+| `signoff/` | the sign-off configuration, the locked copies of the specification's limits (the whole DAC, and the drawn core, whose configuration comes with its layout), and the list of open items |
 | `tests/` | pytest tests of `measure/` and of the generated bench files; `tests/faults/` holds the planted circuit fault |
 | `doc/` | the design review and a note on each design failure met so far |
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its reason and best figure, and every part that is not built: the Python model of static errors and noise, the decoder RTL with its bench and flow, the drawn and extracted core, and three of the four planted faults. At the slow_cold corner the whole DAC's DC operating point does not converge in ngspice (doc/notes/dc-convergence-slow-cold.md), so the rows that need an operating point are open there.
+`signoff/pending` lists every row that is not met yet, with its reason and best figure, and every part that is not built: the Python model of static errors and noise, the decoder RTL with its bench and flow, the drawn and extracted core, and three of the four planted faults.
+
+The last CI run took 30.6 minutes on 8 cores and 202 CPU-minutes, over the aim of 100. Of these, 137 CPU-minutes went to the 30 mismatch samples of `dac_static`, where each of the 16 operating points of a sample starts again with gmin stepping, and 20 to `bias_startup`.
