@@ -1,24 +1,31 @@
 # twigdac: set-up, tests, the whole DAC at typical, and sign-off
 
 PYTHON ?= python3
+# The kit's PCells need the klayout module, which $(PYTHON_EXE) carries
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := dac_function dac_static dac_span dac_noise dac_settling main_loop buffer_loop bias_startup dac_power
 
-.PHONY: setup test typical signoff generated pending
+.PHONY: setup test typical signoff generated pending layout
 
 # Tools that the machine must carry, and Python packages from PyPI
 setup:
 	@for tool in ngspice signoff patch; do command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
+	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "setup: $(LAYOUT_PYTHON) has no klayout module"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # The whole DAC at the typical corner, without mismatch samples
-typical:
+typical: layout
 	signoff sim signoff/twigdac.toml $(TYPICAL_BENCHES) --corner typical --samples 0
 
-signoff: pending
+# The drawn core: build/core.gds and the picture of the array
+layout:
+	$(LAYOUT_PYTHON) layout/core.py
+
+signoff: layout pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -27,3 +34,23 @@ pending:
 generated:
 	$(PYTHON) benches/codes.py > benches/function_codes.spice
 	$(PYTHON) benches/cut.py > benches/loop_cut.spice
+
+# Block benches once at the crossings of the specified ranges, outside CI (doc/crossings.md)
+CROSSINGS := fast_hot_low slow_cold_high slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := main_loop buffer_loop opamp_noise dac_span dac_settling dac_noise bias_startup dac_wakeup cmdiv_ac
+
+# The span rows are held at 1.08 V, so the 1.32 V crossings also get dac_span at their own supply
+.PHONY: crossings
+crossings: layout
+	@mkdir -p build/sim; status=0; for corner in $(CROSSINGS); do \
+	  echo "== crossing $$corner"; \
+	  signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 3 \
+	    --out build/sim/crossings_$$corner > build/sim/crossings_$$corner.log 2>&1 || status=1; \
+	  cat build/sim/crossings_$$corner.log; \
+	done; \
+	for corner in slow_cold_high fast_passives_slow; do \
+	  echo "== crossing $$corner, dac_span at 1.32 V"; \
+	  signoff sim signoff/crossings/crossings.toml dac_span --corner $$corner --samples 0 -j 3 --at vdd=1.32 \
+	    --out build/sim/crossings_$${corner}_span > build/sim/crossings_$${corner}_span.log 2>&1 || status=1; \
+	  cat build/sim/crossings_$${corner}_span.log; \
+	done; exit $$status

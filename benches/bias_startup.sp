@@ -53,6 +53,7 @@ foreach case 1 2 3
     alterparam enable_edge=0
     set name = startup_ramp_1us_us
     set stop = 20u
+    set step = 10n
     set before = 15u
   end
   if $case = 2
@@ -61,6 +62,9 @@ foreach case 1 2 3
     alterparam enable_edge=0
     set name = startup_ramp_100us_us
     set stop = 130u
+    * A 100 ns grid is enough on the slow ramp, and ngspice still shortens its steps
+    * where the core starts
+    set step = 100n
     set before = 125u
   end
   if $case = 3
@@ -69,11 +73,12 @@ foreach case 1 2 3
     alterparam enable_edge=1
     set name = startup_enable_us
     set stop = 25u
+    set step = 10n
     set before = 20u
   end
   reset
   save v(vdd) v(en) v(xdut.xbias.res_top)
-  tran 10n $stop
+  tran $step $stop
 
   * Final values, from the last point
   let last = length(time) - 1

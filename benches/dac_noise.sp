@@ -1,4 +1,4 @@
-* dac_noise: output noise from 100 Hz to 100 kHz at code 512
+* dac_noise: output noise from 100 Hz to 100 kHz at code 512, then at code 0
 .include ../spice/twigdac.spice
 .include fixture.spice
 .param vdd=1.2 vref=0.9
@@ -29,5 +29,14 @@ setplot noise2
 let noise_uvrms = onoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"
 print all > noise_totals.txt
+
+* Code 0, the noisiest code, with every source high
+let level = @vcode8[dc]
+alter vcode9 dc = level
+noise v(out) vref dec 20 100 100k 1000
+* The second run's integrated noise is plot noise4
+setplot noise4
+let noise_code0_uvrms = onoise_total*1e6
+echo "noise_code0_uvrms = $&noise_code0_uvrms"
 .endc
 .end

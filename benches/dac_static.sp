@@ -12,10 +12,9 @@ venable en_in 0 dc 0
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
+let supply = @vcode9[dc]
 set level = "$&supply"
-destroy all
+set gmin_stepping = 0
 
 foreach code 0 1023 511 512 127 128 255 256 383 384 639 640 767 768 895 896
   let remaining = $code
@@ -25,9 +24,23 @@ foreach code 0 1023 511 512 127 128 255 256 383 384 639 640 767 768 895 896
     let source = $level*(1-high)
     alter vcode$bit dc = source
   end
+
+  * Each op starts from zero. Source stepping finds it in a few hundred Newton iterations
+  * where gmin stepping takes over a thousand at typical, but it fails at every code at
+  * slow_cold. ngspice then falls back to a transient, cut here to 1 ns so that OUT stays
+  * near 0 V, and the code is solved again with gmin stepping, as is every code after it.
+  * measure/post.py checks that each such transient was followed by a retry.
+  optran 0 $gmin_stepping 1 1e-11 1e-9 0
   op
-  let volts = v(out)
-  echo "out_c$code = $&volts"
+  if v(out) < 0.1
+    echo "Note: code $code solved again with gmin stepping"
+    set gmin_stepping = 1
+    optran 0 1 1 1e-11 1e-9 0
+    op
+  end
+
+  let out_c$code = v(out)
+  print out_c$code
   destroy all
 end
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of twigdac was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review hunted faults in ordinary operation, limits and mode changes, and the budgets. The second read the corrected plan again. Each case below was worked through by hand in the review, then covered by a bench or a run on the transistor-level schematic. Figures name the bench; "typical" is tt, 1.2 V, 27 C, and the corner figures come from ``signoff run signoff/twigdac.toml`` on the schematic unless a line says otherwise.
+The plan of twigdac was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review hunted faults in ordinary operation, limits and mode changes, and the budgets. The second read the corrected plan again. Each case below was worked through by hand in the review, then covered by a bench or a run on the transistor-level schematic. Figures name the bench, and "typical" is tt, 1.2 V, 27 C. In the first two tables they come from ``signoff run signoff/twigdac.toml`` on the whole schematic, before the core was drawn, unless a line says otherwise. The first cut and the plan of the layout, logic and model were reviewed later, and the last two tables give figures from the same run with the core extracted from its layout.
 
 First review
 ------------
@@ -83,3 +83,56 @@ Second review
      - medium
      - ``buffer_loop`` runs codes 0 and 1023 and reports the lower margin.
      - ``buffer_loop`` at typical: 86 degrees at code 0 and 87 at code 1023; the lowest of the four corners is 81 degrees at fast, code 0, and slow_cold gives 89 degrees.
+
+Review of the first cut
+-----------------------
+
+The first cut of every block was read as netlists and run at the four corners, with a few extra runs outside sign-off (noise at codes 0 and 1023, supply rejection, a 1 ms supply ramp). The figures below come from ``signoff run signoff/twigdac.toml`` with the core extracted from its layout, unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - F1
+     - The series filter resistor of the first review's fix made an 8 kHz corner, not 8 Hz, and its kT/C noise reached OUT at 84 uVrms.
+     - high
+     - The same as case S1 above: a 39 kOhm divider with no series resistor and 10 pF on the tap.
+     - ``dac_noise`` prints the divider's share: 15.6 uVrms of 38.0 at typical and 18.7 of 45.9 at slow. ``cmdiv_ac``: corner 1.85 MHz at typical and 1.52 MHz at slow.
+   * - F2
+     - At slow_cold ngspice found no operating point for the whole DAC, because gmin stepping followed a false state of the bias whose cascode-gate branch ran at half the unit current.
+     - high
+     - The branch runs at the full unit current (doc/notes/dc-convergence-slow-cold.md). No nodeset or initial condition is used.
+     - Every row has a figure at slow_cold and is met there. ``bias_startup`` still starts from the dead state: 0.38 us at slow_cold, worst of a 1 us ramp, a 100 us ramp and EN rising.
+   * - F3
+     - Code 0 is the noisiest code, and a datasheet that gives only code 512 understates it.
+     - low
+     - No change to the circuit. ``dac_noise`` also integrates the noise at code 0.
+     - ``dac_noise``: 42.8 uVrms at code 0 at typical, 51.3 at slow, 35.6 at fast and 39.9 at slow_cold, against 38.0, 45.9, 31.6 and 35.4 at code 512.
+   * - F4
+     - Gate leakage of the on switches into VG gives a systematic step error of about -0.22 LSB at fast, and the drawn core's wiring could add to it.
+     - low
+     - Kept as is while the smallest step stays above 0.6 LSB at every corner. A dummy gate per leg on VG is the fix if it does not.
+     - ``dac_function`` on the extracted core: smallest step 0.78 LSB at fast (0.776 on the schematic), 0.91 at typical, 0.92 at slow and 0.95 at slow_cold. ``dac_static``: worst DNL at a major carry 0.31 LSB over 30 samples. ``core_static``: 0.18 LSB at fast on the schematic core without mismatch, most of it this leakage.
+
+Review of the layout plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - L1
+     - The extraction is capacitance only, so no simulation sees wire resistance in the ladder. 100 Ohm more in one 160 kOhm leg moves its major carry by 0.08 LSB, and a narrow VG bus could drop 0.9 mV.
+     - high
+     - Legs of equal link length in wide metal, VG and DUMP as wide Metal4 buses tapped at the centre. ``layout/core.py`` computes each leg's link resistance and each leg's bus drop from its own shapes and the kit's worst-case sheet and via resistance.
+     - ``core_wiring`` in ``signoff/core.toml``: link resistance 65.0 to 75.1 Ohm, a spread of 10.1 Ohm against the 60 Ohm goal, and a bus drop of 0.014 mV against 0.2 mV. ``core_static`` on the extracted core: worst DNL at a major carry 0.38 LSB over 30 samples.

@@ -1,6 +1,6 @@
 """Bench post-processing: reads a run folder and prints 'name = value' lines.
 
-    python3 -m measure.post function|static|settling|loop|noise|wakeup [FOLDER]
+    python3 -m measure.post function|static|core|settling|loop|noise|wakeup [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled reading exits non-zero.
 """
@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy
 
 from . import loop, noise, settling, transfer
-from .readings import MeasureError, code_outputs, columns, figures, log_text
+from .readings import MeasureError, check_operating_points, code_outputs, columns, figures, log_text
 
 
 def function(folder):
@@ -26,10 +26,18 @@ def function(folder):
 
 
 def static(folder):
-    outputs = code_outputs(log_text(folder))
+    text = log_text(folder)
+    check_operating_points(text)
+    outputs = code_outputs(text)
     yield "lsb_mv", transfer.lsb(outputs) * 1e3
     yield "dnl_major_lsb", transfer.dnl_major_lsb(outputs)
     yield "midcode_error_mv", transfer.midcode_error_mv(outputs)
+
+
+def core_static(folder):
+    currents = code_outputs(log_text(folder), prefix="ivg_c")
+    yield "lsb_na", transfer.lsb(currents) * 1e9
+    yield "dnl_major_lsb", transfer.dnl_major_lsb(currents)
 
 
 def settling_times(folder):
@@ -80,7 +88,7 @@ def noise_shares(folder):
         yield f"{block}_share_uvrms", volts * 1e6
 
 
-KINDS = {"function": function, "static": static, "settling": settling_times, "loop": loops, "noise": noise_shares, "wakeup": wakeup}
+KINDS = {"function": function, "static": static, "core": core_static, "settling": settling_times, "loop": loops, "noise": noise_shares, "wakeup": wakeup}
 
 
 def main(argv):

@@ -44,6 +44,19 @@ def code_outputs(text, prefix="out_c"):
     return outputs
 
 
+def check_operating_points(text, retry="solved again with gmin stepping"):
+    """Raises MeasureError unless every transient that ngspice reported as an operating point was redone.
+
+    When its stepping fails, ngspice falls back to a transient and reports its end as the
+    operating point. A bench that expects this echoes a line holding retry for each code
+    it solves again, so the two counts must match.
+    """
+    transients = len(re.findall(r"transient op started", text, re.I))
+    retries = text.count(retry)
+    if transients != retries:
+        raise MeasureError(f"{transients} operating points came from a transient and {retries} were solved again")
+
+
 def log_text(folder, name="run.log"):
     path = Path(folder) / name
     if not path.is_file():

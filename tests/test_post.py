@@ -29,6 +29,33 @@ def test_static_prints_both_figures(tmp_path, capsys):
     assert values(out)["midcode_error_mv"] == pytest.approx(6.0, rel=1e-4)
 
 
+RETRY = ["Warning: source stepping failed", "Note: Transient op started", "Note: Transient op finished successfully",
+         "Note: code 512 solved again with gmin stepping", "Note: Starting dynamic gmin stepping"]
+
+
+def static_log(path, lines, shift_lsb=0.0):
+    unit = 0.71 / 1023
+    outputs = [f"out_c{code} = {ideal(code) + (shift_lsb * unit if code >= 384 else 0):.10e}" for code in CODES]
+    (path / "run.log").write_text("\n".join(lines + outputs) + "\n")
+
+
+def test_static_reads_a_log_with_a_retried_code(tmp_path, capsys):
+    static_log(tmp_path, ["Note: Starting source stepping", "Note: Source stepping completed"] + RETRY, shift_lsb=0.4)
+    code, out = run(capsys, "static", tmp_path)
+    assert code == 0
+    assert values(out)["dnl_major_lsb"] == pytest.approx(0.4, rel=2e-3)
+
+
+def test_static_fails_on_a_transient_operating_point(tmp_path, capsys):
+    static_log(tmp_path, RETRY[:3])
+    assert run(capsys, "static", tmp_path)[0] == 1
+
+
+def test_static_fails_when_the_retry_ends_in_a_transient(tmp_path, capsys):
+    static_log(tmp_path, RETRY + ["Warning: Dynamic gmin stepping failed"] + RETRY[:3])
+    assert run(capsys, "static", tmp_path)[0] == 1
+
+
 def test_missing_log_fails(tmp_path, capsys):
     assert run(capsys, "function", tmp_path)[0] == 1
 

@@ -1,0 +1,531 @@
+#!/usr/bin/env python3
+"""twigdac core layout: the rppd ladder with R_F and R_INJ, the 29 leg switches and C_F, from the kit's PCells."""
+
+import argparse
+import os
+import re
+import sys
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TECH = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech"
+sys.path[:0] = [str(TECH / "klayout/python"), str(TECH / "klayout/python/pycell4klayout-api/source/python")]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+LAYER = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19, "Via2": 29, "Metal3": 30,
+         "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126}
+
+# Sheet and via resistance of the kit's high-resistance corner, variant (hrhc) of
+# $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech (Ohm per square, Ohm per via)
+SHEET = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "TopMetal1": 0.021}
+VIA = {"Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0}
+
+# Leg currents from the circuit: 0.6 V (REF at 0.85 V, VG and DUMP at 0.25 V) across a 160 kOhm unary leg,
+# and the R-2R halving it for each binary leg. The termination carries what b0 carries.
+UNARY_AMPS = 0.6 / 160e3
+LEG_AMPS = {**{f"u{k}": UNARY_AMPS for k in range(1, 8)}, **{f"b{k}": UNARY_AMPS / 2 ** (7 - k) for k in range(7)},
+            "term": UNARY_AMPS / 128}
+
+# Array
+UNIT = {"w": "1u", "l": "77.575u", "b": "0"}
+BODY = 77.575             # rppd body; heads are Metal1 from 0.13 to 0.43 um beyond it
+PITCH = 2.0               # column pitch
+COLUMNS = 83              # dummy columns 0 and 82, centre 41
+CENTRE = 41
+X0 = 8.0                  # x of column 0
+CENTRE_X = X0 + CENTRE * PITCH + 0.5   # the VG spine and the taps of both buses
+ROWS = 4                  # dummy row 0, active rows 1 and 2, dummy row 3
+TRACK = 1.0               # channel track width (Metal2)
+SPACE = 0.6               # space between tracks
+STUB = (-0.2, 1.2)        # stub from a head to its track (Metal1), x from the unit's origin
+HALF_STUBS = {+1: (-0.2, 0.35), -1: (0.65, 1.2)}  # where a column has different nets above and below
+WIDE = {"ref": 4.0, **{f"n{k}": 3.0 for k in range(7)}}  # tracks wider than TRACK
+VERTICAL = 2.0            # Metal3 width of the leg drops, the VG spine and the OUT wire
+
+# Switch row, from the bottom edge up
+PIN_HEIGHT = 1.0
+TAP_LOW = 2.0             # substrate tie strips (ptap1, 1 um high)
+SWITCH_Y = 5.5            # bottom of the switches' Activ
+TAP_HIGH = 12.5
+ROW0_Y = 15.0             # origin of dummy row 0
+SWITCH = {"w": "20u", "l": "0.13u", "ng": "4"}
+SWITCH_WIDTH = 2.34
+FINGERS = [0.34, 0.85, 1.36, 1.87]   # gate poly, 0.13 wide
+SOURCES = [0.07, 1.09, 2.11]         # Metal1 strips, 0.16 wide, 5 um high
+DRAINS = [0.58, 1.60]
+PAIR_GAP = 1.2
+DUMMY_GAP = 4.1
+VG_BUS = (SWITCH_Y - 1.5, SWITCH_Y + 2.4)
+DUMP_BUS = (SWITCH_Y + 3.0, SWITCH_Y + 6.9)
+SOURCE_VIAS = {"vg": (0.3, 2.2), "dump": (3.1, 4.8)}   # along the source strips, above SWITCH_Y
+DRAIN_BAR = (5.4, 6.2)
+
+# Placement. Each 8-unit leg takes two column pairs (c, 82 - c) in both active rows, so its centroid is the
+# array's centre. It starts at the mirror of its end pair, runs along channel 2 to the crossing pair's mirror,
+# crosses the array in channel 0 and comes back along channel 2 to its end pair, above its switches.
+# The crossing pairs were chosen so that every leg's links add up to nearly the same length.
+LEGS = {  # leg: (end pair, crossing pair, side of its switches)
+    "b0": (2, 1, "left"), "b2": (7, 5, "left"), "b4": (12, 6, "left"), "b6": (17, 13, "left"),
+    "term": (22, 11, "left"), "u1": (27, 18, "left"), "u3": (32, 20, "left"), "u5": (37, 23, "left"),
+    "b1": (4, 3, "right"), "b3": (9, 25, "right"), "b5": (14, 8, "right"), "u7": (19, 10, "right"),
+    "u6": (24, 16, "right"), "u4": (29, 15, "right"), "u2": (34, 21, "right"),
+}
+# A 4-unit series arm takes one pair and crosses the array in channel 2: (pair, side of its start)
+ARMS = {"n6": (36, "left"), "n5": (35, "right"), "n4": (33, "left"), "n3": (31, "right"),
+        "n2": (30, "left"), "n1": (28, "right"), "n0": (26, "left")}
+# R_F and R_INJ fill columns 38 to 44: (instance, row, column, channel of its first net)
+MIDDLE = [("xr_f_1", 1, 41, 0), ("xr_f_2", 1, 39, 1), ("xr_f_3", 1, 40, 1), ("xr_f_4", 1, 42, 1), ("xr_f_5", 1, 43, 1),
+          ("xr_f_6", 1, 44, 1), ("xr_inj_a", 1, 38, 0), ("xr_inj_b", 2, 44, 1)]
+INJECTION = (["xr_inj_1", "xr_inj_2", "xr_inj_3", "xr_inj_4", "xr_inj_5", "xr_inj_6"], [43, 42, 41, 40, 39, 38])
+
+# C_F
+CAP = {"w": "25.9u", "l": "25.9u"}
+CAP_SIZE = 25.9
+CAP_X = X0 + 172.0
+CAP_Y = 2.0
+
+
+def mirror(column):
+    return COLUMNS - 1 - column
+
+
+def column_x(column):
+    return X0 + column * PITCH
+
+
+@dataclass
+class Pin:
+    net: str
+    column: int
+    side: int                  # +1 a head of the row above, -1 of the row below, 0 a wire from elsewhere
+    kind: str = "head"         # head, drop, spine, ring, edge
+    x: float = 0.0
+    ohm: float = 0.0           # stub and vias from the head to the track
+
+
+@dataclass
+class Channel:
+    """The routing space between rows index and index + 1: Metal2 tracks, Metal1 stubs to the heads."""
+    index: int
+    pins: dict = field(default_factory=lambda: defaultdict(list))
+    tracks: dict = field(default_factory=dict)   # net: (y, width)
+    straps: set = field(default_factory=set)
+    base: float = 0.0
+
+
+class Core:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("core")
+        self.layers = {name: self.layout.layer(number, 0) for name, number in LAYER.items()}
+        self.nets = read_resistors(ROOT / "spice/core.spice")
+        self.units = {}        # (row, column): (instance, bottom net, top net)
+        self.channels = [Channel(index) for index in range(ROWS - 1)]
+        self.rows = []
+        self.drops = {}        # leg: ohm from its last head to the switch drains
+        self.taps = defaultdict(list)  # bus: (x, leg)
+        self.buses = {}
+        self.out_track = None
+
+    # Drawing
+    def box(self, layer, x1, y1, x2, y2):
+        area = db.DBox(x1, y1, x2, y2)
+        self.top.shapes(self.layers[layer]).insert(area)
+        return area
+
+    def vias(self, layer, area, size=0.19, space=0.22, margin=0.06):
+        """Fill area with an array of cuts; returns how many."""
+        def count(length, pitch):
+            return max(1, int((length - 2 * margin - size) / pitch + 1e-6) + 1)
+        pitch_x = pitch_y = size + space
+        columns, rows = count(area.width(), pitch_x), count(area.height(), pitch_y)
+        if columns > 3 and rows > 3:   # V1.b1 and Vn.b1: larger arrays need 0.29 um in one direction
+            pitch_y = size + max(space, 0.29)
+            rows = count(area.height(), pitch_y)
+        left = round((area.center().x - ((columns - 1) * pitch_x + size) / 2) / 0.005) * 0.005
+        bottom = round((area.center().y - ((rows - 1) * pitch_y + size) / 2) / 0.005) * 0.005
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * pitch_x, bottom + j * pitch_y
+                self.box(layer, x, y, x + size, y + size)
+        return columns * rows
+
+    def place(self, name, parameters, x, y):
+        # Each instance gets its own static copy of the PCell, so that no two devices share a variant.
+        variant = self.layout.create_cell(name, "SG13_dev", parameters)
+        cell = self.layout.cell(self.layout.convert_cell_to_static(variant.cell_index()))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    def pin(self, layer, text, area):
+        number = LAYER[layer]
+        self.top.shapes(self.layout.layer(number, 2)).insert(area)
+        self.top.shapes(self.layout.layer(number, 25)).insert(db.DText(text, area.center().x, area.center().y))
+
+    # Placement
+    def string(self, names, places, channel):
+        """Units in series: the net that joins two units lies in the channel that their heads share."""
+        entry = self.nets[names[0]][0]
+        for name, (row, column) in zip(names, places):
+            first, second = self.nets[name]
+            other = second if first == entry else first
+            if channel == row - 1:
+                self.units[row, column] = (name, entry, other)
+                channel = row
+            else:
+                self.units[row, column] = (name, other, entry)
+                channel = row - 1
+            entry = other
+
+    def arrange(self):
+        for leg, (end, cross, side) in LEGS.items():
+            columns = [mirror(end), mirror(end), mirror(cross), mirror(cross), cross, cross, end, end]
+            columns = columns if side == "left" else [mirror(column) for column in columns]
+            self.string([f"xr_{leg}_{k}" for k in range(1, 9)], list(zip([1, 2, 2, 1, 1, 2, 2, 1], columns)), 0)
+            self.channels[0].pins[f"leg_{leg}"].append(Pin(f"leg_{leg}", columns[-1], 0, "drop"))
+        for arm, (pair, side) in ARMS.items():
+            columns = [pair, pair, mirror(pair), mirror(pair)]
+            columns = columns if side == "left" else [mirror(column) for column in columns]
+            self.string([f"xr_{arm}_{k}" for k in range(1, 5)], list(zip([1, 2, 2, 1], columns)), 0)
+        for name, row, column, channel in MIDDLE:
+            self.string([name], [(row, column)], channel)
+        self.string(INJECTION[0], [(2, column) for column in INJECTION[1]], 1)
+        if len(self.units) != len(self.nets):
+            sys.exit(f"{len(self.units)} units placed, but the schematic holds {len(self.nets)}")
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                if row in (0, ROWS - 1) or column in (0, COLUMNS - 1):
+                    self.units[row, column] = ("dummy", "vss", "vss")
+
+        # Heads and wires that reach the channels
+        for (row, column), (name, bottom, top) in self.units.items():
+            if name != "dummy":
+                self.channels[row - 1].pins[bottom].append(Pin(bottom, column, +1))
+                self.channels[row].pins[top].append(Pin(top, column, -1))
+        for channel in self.channels[:2]:
+            channel.pins["vg"].append(Pin("vg", CENTRE, 0, "spine"))
+        self.channels[0].pins["ref"].append(Pin("ref", -4, 0, "edge"))
+        self.channels[0].pins["out"].append(Pin("out", None, 0, "edge", x=CAP_X + CAP_SIZE / 2))
+        for channel in self.channels:
+            if channel.pins.get("vss"):
+                nearest = 0 if min(pin.column for pin in channel.pins["vss"]) < CENTRE else COLUMNS - 1
+                channel.pins["vss"].append(Pin("vss", nearest, 0, "ring"))
+
+    # Channel routing
+    def assign_tracks(self, channel):
+        """Left-edge packing of one track per net, except nets that a single strap or drop can join."""
+        spans = []
+        for net, pins in channel.pins.items():
+            for pin in pins:
+                pin.x = pin.x if pin.column is None else column_x(pin.column) + 0.5
+            if len(pins) == 2 and len({pin.column for pin in pins}) == 1 and {pin.kind for pin in pins} <= {"head", "drop"}:
+                channel.straps.add(net)
+                continue
+            spans.append((min(pin.x for pin in pins) - 0.7, max(pin.x for pin in pins) + 0.7, net))
+        slots = []
+        for left, right, net in sorted(spans):
+            width = WIDE.get(net, TRACK)
+            slot = next((slot for slot in slots if slot["end"] + SPACE < left and slot["width"] == width), None)
+            if slot is None:
+                slot = {"end": right, "width": width, "nets": []}
+                slots.append(slot)
+            slot["end"] = right
+            slot["nets"].append(net)
+        return slots
+
+    def stack_rows(self):
+        y = ROW0_Y
+        for index, channel in enumerate(self.channels):
+            self.rows.append(y)
+            slots = self.assign_tracks(channel)
+            channel.base = y + BODY + 0.43 + 0.5
+            track = channel.base + (1.8 if index == 0 else 0.0)   # room for the drop pads in channel 0
+            for slot in slots:
+                for net in slot["nets"]:
+                    channel.tracks[net] = (track, slot["width"])
+                track += slot["width"] + SPACE
+            y = (track - SPACE if slots else track) + 0.5 + 0.43
+        self.rows.append(y)
+
+    def draw_channel(self, channel):
+        lower, upper = self.rows[channel.index], self.rows[channel.index + 1]
+        head = {+1: upper - 0.13, -1: lower + BODY + 0.13}
+        nets_at = defaultdict(set)
+        for net, pins in channel.pins.items():
+            for pin in pins:
+                if pin.kind == "head":
+                    nets_at[pin.column].add(net)
+        split = {column for column, nets in nets_at.items() if len(nets) > 1}
+
+        for net, pins in channel.pins.items():
+            if any(pin.kind == "drop" for pin in pins):
+                self.draw_drop(channel, next(pin for pin in pins if pin.kind == "head"), head[+1])
+                continue
+            if net in channel.straps:
+                x = column_x(pins[0].column)
+                strap = self.box("Metal1", x + STUB[0], head[-1], x + STUB[1], head[+1])
+                for pin in pins:
+                    pin.ohm = SHEET["Metal1"] * strap.height() / strap.width()
+                continue
+            y, width = channel.tracks[net]
+            xs = [pin.x for pin in pins]
+            left, right = min(xs) - 0.7, max(xs) + 0.7
+            track = self.box("Metal2", left, y, right, y + width)
+            for pin in pins:
+                if pin.kind == "head":
+                    x = column_x(pin.column)
+                    low, high = HALF_STUBS[pin.side] if pin.column in split else STUB
+                    end = y if pin.side > 0 else y + width
+                    self.box("Metal1", x + low, end, x + high, head[pin.side])
+                    cuts = self.vias("Via1", db.DBox(x + low, y, x + high, y + width))
+                    pin.ohm = SHEET["Metal1"] * abs(head[pin.side] - (y + width / 2)) / (high - low) + VIA["Via1"] / cuts
+                elif pin.kind == "spine":
+                    self.vias("Via2", db.DBox(pin.x - 0.5, y, pin.x + 0.5, y + width))
+                elif pin.kind == "ring":
+                    x = column_x(pin.column)
+                    self.vias("Via1", db.DBox(x + STUB[0], y, x + STUB[1], y + width))
+            if net == "ref":
+                self.pin("Metal2", "ref", db.DBox(left, y, left + 1.0, y + width))
+            if net == "out":
+                self.out_track = track
+
+    def draw_drop(self, channel, pin, head):
+        """A leg's last head, straight down over dummy row 0 to the drains of its switch pair."""
+        x = column_x(pin.column)
+        pad = self.box("Metal2", x + STUB[0], channel.base, x + STUB[1], channel.base + 1.2)
+        self.box("Metal1", x + STUB[0], pad.bottom, x + STUB[1], head)
+        middle = x + 0.5
+        bar = self.box("Metal2", middle - VERTICAL / 2, SWITCH_Y + DRAIN_BAR[0],
+                       middle + VERTICAL / 2, SWITCH_Y + DRAIN_BAR[1])
+        self.box("Metal3", bar.left, bar.bottom, bar.right, pad.top)
+        ohm = SHEET["Metal1"] * (head - pad.center().y) / pad.width() + SHEET["Metal3"] * (pad.top - bar.bottom) / VERTICAL
+        for area in (pad, bar):
+            ohm += VIA["Via1"] / self.vias("Via1", area) + VIA["Via2"] / self.vias("Via2", area)
+        self.drops[pin.net[4:]] = ohm
+
+    def draw_array(self):
+        for row, column in self.units:
+            self.place("rppd", UNIT, column_x(column), self.rows[row])
+        for channel in self.channels:
+            self.draw_channel(channel)
+
+        # Dummy ring: both heads of every dummy on Metal1, tied to VSS
+        left, right = column_x(0) + STUB[0], column_x(COLUMNS - 1) + STUB[1]
+        for row in (0, ROWS - 1):
+            for y in (self.rows[row] - 0.43, self.rows[row] + BODY + 0.13):
+                self.box("Metal1", left, y, right, y + 0.3)
+        for column in (0, COLUMNS - 1):
+            x = column_x(column)
+            self.box("Metal1", x + STUB[0], self.rows[0] - 0.43, x + STUB[1], self.rows[-1] + BODY + 0.43)
+
+        # VG spine: up from the bus centre to the VG tracks of channels 0 and 1
+        left, right = CENTRE_X - VERTICAL / 2, CENTRE_X + VERTICAL / 2
+        self.box("Metal3", left, VG_BUS[0], right, sum(self.channels[1].tracks["vg"]))
+        self.vias("Via3", db.DBox(left, VG_BUS[0], right, VG_BUS[1]))
+
+    # Switch row
+    def switch(self, x, gate, source):
+        """One leg switch: gates joined below the fingers, sources up to the VG or DUMP bus."""
+        self.place("nmos", SWITCH, x, SWITCH_Y)
+        self.box("GatPoly", x + FINGERS[0] - 0.1, SWITCH_Y - 0.70, x + FINGERS[-1] + 0.23, SWITCH_Y - 0.18)
+        for finger in FINGERS:
+            self.box("Cont", x + finger - 0.015, SWITCH_Y - 0.52, x + finger + 0.145, SWITCH_Y - 0.36)
+        self.box("Metal1", x + FINGERS[0] - 0.1, SWITCH_Y - 1.1, x + FINGERS[-1] + 0.23, SWITCH_Y - 0.31)
+        if gate is None:
+            return
+        middle = x + SWITCH_WIDTH / 2
+        self.vias("Via1", db.DBox(middle - 0.3, SWITCH_Y - 1.1, middle + 0.3, SWITCH_Y - 0.31))
+        self.box("Metal2", middle - 0.3, 0.0, middle + 0.3, SWITCH_Y - 0.31)
+        self.pin("Metal2", gate, db.DBox(middle - 0.3, 0.0, middle + 0.3, PIN_HEIGHT))
+        low, high = (SWITCH_Y + offset for offset in SOURCE_VIAS[source])
+        for strip in SOURCES:
+            centre = x + strip + 0.08
+            area = db.DBox(centre - 0.145, low, centre + 0.145, high)
+            for layer in ("Metal1", "Metal2", "Metal3"):
+                self.box(layer, area.left, area.bottom, area.right, area.top)
+            for layer in ("Via1", "Via2", "Via3"):
+                self.vias(layer, area)
+        for strip in DRAINS:
+            self.box("Metal1", x + strip, SWITCH_Y + 5.0, x + strip + 0.16, SWITCH_Y + DRAIN_BAR[1])
+
+    def draw_switches(self):
+        xs = []
+        for leg, (end, cross, side) in LEGS.items():
+            middle = column_x(end if side == "left" else mirror(end)) + 0.5
+            sum_x, dump_x = middle - PAIR_GAP / 2 - SWITCH_WIDTH, middle + PAIR_GAP / 2
+            if leg != "term":
+                self.switch(sum_x, f"sum_{leg}", "vg")
+                self.taps["vg"].append((sum_x + SWITCH_WIDTH / 2, leg))
+            self.switch(dump_x, "term" if leg == "term" else f"dump_{leg}", "dump")
+            self.taps["dump"].append((dump_x + SWITCH_WIDTH / 2, leg))
+            first = sum_x + DRAINS[0] if leg != "term" else middle - VERTICAL / 2 - 0.2
+            self.box("Metal1", first, SWITCH_Y + DRAIN_BAR[0], dump_x + DRAINS[1] + 0.16, SWITCH_Y + DRAIN_BAR[1])
+            xs += [sum_x, dump_x]
+
+        # Dummy switches at both ends, every terminal on VSS
+        ends = [min(xs) - DUMMY_GAP - SWITCH_WIDTH, max(xs) + SWITCH_WIDTH + DUMMY_GAP]
+        for x in ends:
+            self.switch(x, None, None)
+            self.box("Metal1", x, TAP_LOW + 0.08, x + SWITCH_WIDTH, TAP_HIGH + 0.92)
+
+        # Substrate ties around the row, joined to the dummy ring
+        left, right = ends[0] - 2.0, ends[1] + SWITCH_WIDTH + 2.0
+        for y in (TAP_LOW, TAP_HIGH):
+            self.place("ptap1", {"w": f"{right - left:.3f}u", "l": "1u"}, left, y)
+        for x in (left, right - 1.0):
+            self.place("ptap1", {"w": "1u", "l": f"{TAP_HIGH - TAP_LOW - 2.0:.3f}u"}, x, TAP_LOW + 1.5)
+            self.box("Metal1", x, TAP_LOW + 0.08, x + 1.0, self.rows[0] - 0.13)
+        self.box("Metal1", left, self.rows[0] - 0.43, right, self.rows[0] - 0.13)
+        self.pin("Metal1", "vss", db.DBox(left, TAP_LOW + 0.08, left + 1.0, TAP_LOW + 0.92))
+
+        # VG and DUMP buses over the row, tapped at the array's centre
+        self.buses = {"vg": self.box("Metal4", left, VG_BUS[0], CAP_X - 1.2, VG_BUS[1]),
+                      "dump": self.box("Metal4", left, DUMP_BUS[0], right, DUMP_BUS[1])}
+        self.pin("Metal4", "vg", db.DBox(CENTRE_X - 1.0, VG_BUS[0], CENTRE_X + 1.0, VG_BUS[1]))
+        self.pin("Metal4", "dump", db.DBox(CENTRE_X - 1.0, DUMP_BUS[0], CENTRE_X + 1.0, DUMP_BUS[1]))
+
+    # C_F, top plate (MIM, TopMetal1) to VG, bottom plate (Metal5) to OUT
+    def draw_capacitor(self):
+        self.place("cmim", CAP, CAP_X, CAP_Y)
+        island = db.DBox(CAP_X - 5.0, VG_BUS[0], CAP_X - 1.2, VG_BUS[1])
+        self.box("TopMetal1", island.left, island.bottom, CAP_X + 1.0, island.top)
+        self.box("Metal5", island.left, island.bottom, island.right, island.top)
+        self.vias("TopVia1", island, size=0.42, space=0.42, margin=0.42)
+        self.vias("Via4", island)
+        x = next(pin.x for pin in self.channels[0].pins["out"] if pin.kind == "edge")
+        top = self.out_track.top
+        landing = self.box("Metal4", x - VERTICAL / 2, CAP_Y + CAP_SIZE - 6.0, x + VERTICAL / 2, CAP_Y + CAP_SIZE - 2.0)
+        self.box("Metal3", landing.left, landing.bottom, landing.right, top)
+        self.vias("Via2", db.DBox(x - 0.5, self.out_track.bottom, x + 0.5, top))
+        self.vias("Via3", landing)
+        self.vias("Via4", landing)
+        self.pin("Metal3", "out", db.DBox(landing.left, top - 4.0, landing.right, top))
+
+    def build(self):
+        self.arrange()
+        self.stack_rows()
+        self.draw_array()
+        self.draw_switches()
+        self.draw_capacitor()
+        return self
+
+    # Wire resistance
+    def path(self, net, first, second):
+        """Ohm between two pins of a net: a strap, or two stubs and the track between them."""
+        channel = next(channel for channel in self.channels if net in channel.straps | channel.tracks.keys())
+        if net in channel.straps:
+            return first.ohm
+        return first.ohm + second.ohm + SHEET["Metal2"] * abs(first.x - second.x) / channel.tracks[net][1]
+
+    def head_pin(self, net, name):
+        row, column = next(place for place, unit in self.units.items() if unit[0] == name)
+        for channel in self.channels:
+            for pin in channel.pins.get(net, []):
+                if pin.kind == "head" and pin.column == column and channel.index in (row - 1, row):
+                    return pin
+        raise KeyError((net, name))
+
+    def links(self):
+        """Each leg's metal: its start join, the links between its units, and its drop to the switch pair."""
+        found = {}
+        for leg in LEGS:
+            names = [f"xr_{leg}_{k}" for k in range(1, 9)]
+            ohm = self.drops[leg]
+            for name, following in zip(names, names[1:]):
+                net = self.nets[name][1]
+                ohm += self.path(net, self.head_pin(net, name), self.head_pin(net, following))
+            start = self.nets[names[0]][0]
+            if start == "ref":
+                source = next(pin for pin in self.channels[0].pins["ref"] if pin.kind == "edge")
+            else:
+                source = self.head_pin(start, f"xr_{start}_4")   # the end of the series arm that feeds it
+            found[leg] = ohm + self.path(start, self.head_pin(start, names[0]), source)
+        return found
+
+    def bus_drops(self):
+        """Largest drop along each bus from a leg's switch to the centre tap, every leg switched onto that bus."""
+        found = {}
+        for bus, taps in self.taps.items():
+            width = self.buses[bus].height()
+            for x, leg in taps:
+                volts = sum(LEG_AMPS[other] * SHEET["Metal4"] * min(abs(x - CENTRE_X), abs(at - CENTRE_X)) / width
+                            for at, other in taps if (at - CENTRE_X) * (x - CENTRE_X) > 0)
+                found[bus] = max(found.get(bus, 0.0), volts)
+        return found
+
+    def ref_drop(self):
+        """Drop along the REF track from its pin to each leg and arm that it feeds."""
+        pins = self.channels[0].pins["ref"]
+        edge = next(pin.x for pin in pins if pin.kind == "edge")
+        width = self.channels[0].tracks["ref"][1]
+        feeds = [pin.x for pin in pins if pin.kind == "head"]
+        return max(sum(UNARY_AMPS * SHEET["Metal2"] * min(x - edge, at - edge) / width for at in feeds) for x in feeds)
+
+    def report(self):
+        links = self.links()
+        for leg, ohm in links.items():
+            print(f"link_{leg}_ohm = {ohm:.2f}")
+        print(f"link_max_ohm = {max(links.values()):.2f}")
+        print(f"link_spread_ohm = {max(links.values()) - min(links.values()):.2f}")
+        drops = self.bus_drops()
+        print(f"vg_bus_drop_mv = {drops['vg'] * 1e3:.4f}")
+        print(f"dump_bus_drop_mv = {drops['dump'] * 1e3:.4f}")
+        print(f"bus_drop_mv = {max(drops.values()) * 1e3:.4f}")
+        print(f"ref_drop_mv = {self.ref_drop() * 1e3:.4f}")
+
+
+def read_resistors(path):
+    """{instance: (first net, second net)} of every rppd unit in the schematic."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    return {words[0]: (words[1], words[2]) for words in (line.split() for line in text.splitlines())
+            if words and words[0].startswith("xr_") and "rppd" in words}
+
+
+def wiring(path):
+    """Wiring capacitance of each net in the extracted core, in fF."""
+    text = Path(path).read_text()
+    farads = defaultdict(float)
+    for first, second, value in re.findall(r"(?m)^Cw\S* (\S+) (\S+) (\S+)", text):
+        farads[first] += float(value)
+        farads[second] += float(value)
+    missing = [net for net in ["vg", "dump", *(f"leg_{leg}" for leg in LEGS)] if net not in farads]
+    if not re.search(r"(?m)^\.subckt core ", text) or missing:
+        lacking = ", ".join(missing) or "a subcircuit core"
+        sys.exit(f"{path} is no extraction of this core: no wiring capacitance on {lacking}")
+    return {net: value * 1e15 for net, value in farads.items()}
+
+
+def picture(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(TECH / "klayout/tech/sg13g2.lyp"))
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 640, 1200)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--report", action="store_true", help="print the wire resistance figures and write nothing")
+    parser.add_argument("--netlist", help="the extracted core, whose wiring capacitance on VG and DUMP is printed too")
+    arguments = parser.parse_args()
+    core = Core().build()
+    core.report()
+    if arguments.netlist:
+        found = wiring(arguments.netlist)
+        print(f"vg_wiring_ff = {found['vg']:.1f}")
+        print(f"dump_wiring_ff = {found['dump']:.1f}")
+    if not arguments.report:
+        gds, png = ROOT / "build/core.gds", ROOT / "doc/core_layout.png"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        core.layout.write(str(gds))
+        picture(gds, png)
+
+
+if __name__ == "__main__":
+    main()
