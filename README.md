@@ -33,7 +33,7 @@ With I_U the LSB current of the ladder and a code bit of 1 steering its leg to V
 
 ## Results
 
-Figures from `signoff run signoff/twigdac.toml` and `signoff run signoff/core.toml` on the committed sources, the runs that CI repeats (all seeds are fixed, so a clean clone gives the same figures). In the whole-DAC runs the core (ladder, switches, R_F, R_INJ, C_F) is the netlist extracted from its layout, with capacitance only, and the opamps, drivers, bias and divider are transistor-level schematics with junction areas and estimated wire loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 125 C, passives wcs; fast is ff, 1.32 V, -40 C, passives bcs; slow_cold is ss, 1.08 V, -40 C, passives wcs. Every row with a limit is met at every corner where it applies.
+Figures from the last CI run of `signoff run signoff/twigdac.toml` and `signoff run signoff/core.toml` in a clean clone (all seeds are fixed, so every run of these sources gives the same figures). In the whole-DAC runs the core (ladder, switches, R_F, R_INJ, C_F) is the netlist extracted from its layout, with capacitance only, and the opamps, drivers, bias and divider are transistor-level schematics with junction areas and estimated wire loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 125 C, passives wcs; fast is ff, 1.32 V, -40 C, passives bcs; slow_cold is ss, 1.08 V, -40 C, passives wcs. Every row with a limit is met at every corner where it applies.
 
 | Row | Limit | typical | slow | fast | slow_cold | Netlist |
 |---|---|---|---|---|---|---|
@@ -131,19 +131,19 @@ The planted faults and what catches them:
 
 `signoff/pending` lists what is not built yet: the Python model of static errors and noise, the decoder RTL with its bench and flow, and the two planted faults that come with them.
 
-The two sign-off runs took 12.4 minutes on 8 cores and 90 CPU-minutes: `twigdac.toml` 11.8 minutes and 87 CPU-minutes, `core.toml` 0.6 minutes and 3.4 CPU-minutes, measured with `/usr/bin/time` on this tree. CPU minutes by bench, from the run folders of that run:
+The last CI run, `.ci/run` in a clean clone of this tree with an empty HOME, passed in 13.2 minutes on 8 cores and took 94 CPU-minutes in all, set-up and tests included. `signoff/core.toml` ended in SIGNOFF PASS, and `signoff/twigdac.toml` in SIGNOFF OPEN with only the rows of the model and the logic open. Its figures equal those of the tables above. The time of each bench comes from its run folders in that run (one ngspice thread a run, so close to its CPU time):
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| dac_static | 30 samples | 22.1 |
-| dac_function | 4 corners | 20.9 |
-| bias_startup | 4 corners | 14.0 |
-| dac_settling | 4 corners | 10.8 |
-| dac_wakeup | 4 corners | 8.7 |
-| dac_noise | 4 corners | 5.5 |
-| core_static | 30 samples | 3.2 |
-| buffer_loop | 4 corners | 2.0 |
-| main_loop, dac_span, dac_power, opamp_noise, cmdiv_ac, core_wiring | 21 | 2.7 |
+| dac_static | 30 samples | 22.0 |
+| dac_function | 4 corners | 20.8 |
+| bias_startup | 4 corners | 15.6 |
+| dac_settling | 4 corners | 12.3 |
+| dac_wakeup | 4 corners | 9.1 |
+| dac_noise | 4 corners | 5.9 |
+| core_static | 30 samples | 3.0 |
+| buffer_loop | 4 corners | 2.1 |
+| main_loop, dac_span, dac_power, opamp_noise, cmdiv_ac, core_wiring | 21 | 3.2 |
 | planted faults (dac_span at 4 corners, the faulty core's checks) | 2 | about 1 |
 
-The extracted core doubled the cost of the transient benches against the schematic (`dac_wakeup` 8.7 against 4.7 CPU-minutes), because every rppd body becomes a net of its own (doc/notes/extracted-resistor-bodies.md). A smaller machine with 2 cores would need about 45 minutes.
+The extracted core doubled the cost of the transient benches against the schematic (`dac_wakeup` 9.1 against 4.7 CPU-minutes), because every rppd body becomes a net of its own (doc/notes/extracted-resistor-bodies.md). A smaller machine with 2 cores would need about 50 minutes. The aim is under 100 CPU-minutes, so the model and the logic flow have about 6 CPU-minutes left unless other benches get cheaper.
