@@ -4,13 +4,14 @@ PYTHON ?= python3
 # The kit's PCells need the klayout module, which $(PYTHON_EXE) carries
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := dac_function dac_static dac_span dac_noise dac_settling main_loop buffer_loop bias_startup dac_power
+TYPICAL_BENCHES := dac_function dac_static dac_span dac_noise dac_settling main_loop buffer_loop bias_startup dac_power dac_powerdown
 
-.PHONY: setup test typical signoff generated pending layout
+.PHONY: setup test typical signoff generated pending layout ramp decoder plots skew
 
 # Tools that the machine must carry, and Python packages from PyPI
 setup:
-	@for tool in ngspice signoff patch; do command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
+	@for tool in ngspice signoff patch iverilog vvp openroad yosys; do command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "setup: FLOW_HOME does not hold the OpenROAD flow"; exit 1; }
 	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "setup: $(LAYOUT_PYTHON) has no klayout module"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -35,6 +36,16 @@ generated:
 	$(PYTHON) benches/codes.py > benches/function_codes.spice
 	$(PYTHON) benches/cut.py > benches/loop_cut.spice
 
+# The decoder's routed netlist and its SPICE, both committed; the flow takes about 2 CPU-minutes
+decoder:
+	rm -rf build/logic_flow
+	$(PYTHON) -m flow.run_flow --work build/logic_flow --update
+	$(PYTHON) -m flow.netlist_to_spice flow/decoder_routed.v -o spice/decoder.spice
+
+# Datasheet plots from the last sign-off run, with the full ramp where make ramp has run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/twigdac/spec $(if $(wildcard build/sim/ramp/spec/dac_ramp),--ramp build/sim/ramp/spec/dac_ramp)
+
 # Block benches once at the crossings of the specified ranges, outside CI (doc/crossings.md)
 CROSSINGS := fast_hot_low slow_cold_high slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := main_loop buffer_loop opamp_noise dac_span dac_settling dac_noise bias_startup dac_wakeup cmdiv_ac
@@ -54,3 +65,19 @@ crossings: layout
 	    --out build/sim/crossings_$${corner}_span > build/sim/crossings_$${corner}_span.log 2>&1 || status=1; \
 	  cat build/sim/crossings_$${corner}_span.log; \
 	done; exit $$status
+
+# The full 1024-code ramp at typical, in eight runs of 128 operating points, outside CI (doc/ramp.md).
+# The model's nominal ramp at typical comes from its own run.
+RAMP_JOBS ?= 8
+ramp: layout
+	signoff sim signoff/extra/extra.toml dac_ramp --corner typical --samples 0 -j $(RAMP_JOBS) \
+	  --at first=0,128,256,384,512,640,768,896 --out build/sim/ramp
+	signoff sim signoff/twigdac.toml model --corner typical --samples 0 --out build/sim/ramp_model
+	$(PYTHON) -m measure.ramp build/sim/ramp/spec/dac_ramp --model build/sim/ramp_model/spec/model/typical/model.json \
+	  | tee build/sim/ramp.txt
+
+# Spread of the switch-gate edges at the 511 to 512 carry, drivers alone (doc/logic.md)
+skew:
+	@for corner in typical slow; do \
+	  signoff sim signoff/extra/extra.toml logic_skew --corner $$corner --samples 0 --out build/sim/skew_$$corner || exit 1; \
+	done

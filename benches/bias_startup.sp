@@ -54,6 +54,7 @@ foreach case 1 2 3
     set name = startup_ramp_1us_us
     set stop = 20u
     set step = 10n
+    set maxstep = 100n
     set before = 15u
   end
   if $case = 2
@@ -62,9 +63,10 @@ foreach case 1 2 3
     alterparam enable_edge=0
     set name = startup_ramp_100us_us
     set stop = 130u
-    * A 100 ns grid is enough on the slow ramp, and ngspice still shortens its steps
-    * where the core starts
+    * Steps of up to 500 ns are enough on the slow ramp, and ngspice still shortens
+    * them where the core starts
     set step = 100n
+    set maxstep = 500n
     set before = 125u
   end
   if $case = 3
@@ -74,11 +76,12 @@ foreach case 1 2 3
     set name = startup_enable_us
     set stop = 25u
     set step = 10n
+    set maxstep = 100n
     set before = 20u
   end
   reset
   save v(vdd) v(en) v(xdut.xbias.res_top)
-  tran $step $stop
+  tran $step $stop 0 $maxstep
 
   * Final values, from the last point
   let last = length(time) - 1

@@ -1,4 +1,4 @@
-* dac_noise: output noise from 100 Hz to 100 kHz at code 512, then at code 0
+* dac_noise: output noise from 100 Hz to 100 kHz at code 512, then at codes 0 and 1023
 .include ../spice/twigdac.spice
 .include fixture.spice
 .param vdd=1.2 vref=0.9
@@ -25,6 +25,8 @@ vcode0 d0_in 0 dc {vdd}
 set num_threads=1
 alter vref acmag = 1
 noise v(out) vref dec 20 100 100k 1000
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let noise_uvrms = onoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"
@@ -38,5 +40,21 @@ noise v(out) vref dec 20 100 100k 1000
 setplot noise4
 let noise_code0_uvrms = onoise_total*1e6
 echo "noise_code0_uvrms = $&noise_code0_uvrms"
+
+* Code 1023, every source low
+alter vcode9 dc = 0
+alter vcode8 dc = 0
+alter vcode7 dc = 0
+alter vcode6 dc = 0
+alter vcode5 dc = 0
+alter vcode4 dc = 0
+alter vcode3 dc = 0
+alter vcode2 dc = 0
+alter vcode1 dc = 0
+alter vcode0 dc = 0
+noise v(out) vref dec 20 100 100k 1000
+setplot noise6
+let noise_code1023_uvrms = onoise_total*1e6
+echo "noise_code1023_uvrms = $&noise_code1023_uvrms"
 .endc
 .end

@@ -25,7 +25,7 @@ vcode0 d0_in code_in dc 0
 .control
 set num_threads=1
 save v(out)
-tran 1n 11u 0 2n
+tran 1n 11u 0 5n
 echo "edge_rise = 1.0005e-06"
 echo "edge_fall = 6.0005e-06"
 echo "edge_end = 1.1e-05"

@@ -24,7 +24,7 @@ vcode0 d0_in vdd_logic dc 0
 .control
 set num_threads=1
 save v(out)
-tran 10n 70u 0 20n
+tran 10n 70u 0 100n
 echo "edge_supply = 0.95e-06"
 echo "edge_disable = 3.00005e-05"
 echo "edge_enable = 4.00005e-05"

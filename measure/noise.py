@@ -6,6 +6,7 @@ circuit's total, while the generators do, so the shares are built from the
 generators alone: names that no other name extends.
 """
 
+import bisect
 import math
 
 from .readings import MeasureError
@@ -31,8 +32,13 @@ def generator_totals(text):
     if "onoise_total" not in found:
         raise MeasureError("no onoise_total line")
     total = math.sqrt(found.pop("onoise_total"))
-    generators = {name[len("onoise_total_"):]: power for name, power in found.items()
-                  if not any(other != name and other.startswith(name + "_") for other in found)}
+    # Names that extend a name sort right after its own name plus "_"
+    names = sorted(found)
+    generators = {}
+    for name in names:
+        after = bisect.bisect_left(names, name + "_")
+        if after == len(names) or not names[after].startswith(name + "_"):
+            generators[name[len("onoise_total_"):]] = found[name]
     if not generators:
         raise MeasureError("no per-generator noise totals")
     summed = math.sqrt(sum(generators.values()))

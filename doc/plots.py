@@ -1,0 +1,120 @@
+"""Datasheet plots from the run folders of a sign-off run of signoff/twigdac.toml.
+
+    python3 doc/plots.py [RUNS] [--ramp RAMP_RUNS]
+
+RUNS defaults to build/signoff/twigdac/spec. Writes doc/transfer.png, doc/noise.png and doc/settling.png.
+"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import ramp  # noqa: E402
+from measure.readings import MeasureError, columns  # noqa: E402
+
+CORNERS = ["typical", "slow", "fast", "slow_cold"]
+DOC = Path(__file__).resolve().parent
+SIZE = (6.4, 4.0)
+
+
+def model_record(runs):
+    path = runs / "model" / "typical" / "model.json"
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def transfer(runs, ramp_runs):
+    record = model_record(runs)
+    figure, (inl_axes, dnl_axes) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], 5.0))
+    codes = numpy.arange(1024)
+
+    # Model draws
+    for key, label, style in (("worst_draw", "model, worst of 1000 draws", "C3"), ("median_draw", "model, median draw", "C0")):
+        draw = record[key]
+        inl_axes.plot(codes, draw["inl_lsb"], style, linewidth=0.8, label=label)
+        dnl_axes.plot(codes[1:], draw["dnl_lsb"], style, linewidth=0.6, label=label)
+
+    # Transistor ramp, when it was run
+    if ramp_runs:
+        folders = sorted(path.parent for path in ramp_runs.rglob("run.log"))
+        inl, dnl = ramp.linearity(ramp.ramp_outputs(folders))
+        inl_axes.plot(codes, inl, "k", linewidth=1.0, label="transistors, extracted core")
+        dnl_axes.plot(codes[1:], dnl, "k", linewidth=0.6, label="transistors, extracted core")
+
+    inl_axes.set_ylabel("INL (LSB)")
+    dnl_axes.set_ylabel("DNL (LSB)")
+    dnl_axes.set_xlabel("code")
+    dnl_axes.set_xlim(0, 1023)
+    for axes in (inl_axes, dnl_axes):
+        axes.grid(True, linewidth=0.3)
+        axes.axhline(0, color="grey", linewidth=0.5)
+    inl_axes.legend(fontsize=7, loc="best")
+    inl_axes.set_title("Endpoint INL and DNL at typical", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(DOC / "transfer.png", dpi=100)
+    plt.close(figure)
+
+
+def noise(runs):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        spectrum = columns(runs / "dac_noise" / corner / "noise_spectrum.txt", 2)
+        axes.loglog(spectrum[:, 0], spectrum[:, 1] * 1e9, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise (nV/rtHz)")
+    axes.set_title("Output noise density at code 512", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "noise.png", dpi=100)
+    plt.close(figure)
+
+
+def settling(runs):
+    figure, (rise_axes, fall_axes) = plt.subplots(1, 2, sharey=True, figsize=SIZE)
+    for corner in CORNERS:
+        wave = columns(runs / "dac_settling" / corner / "settling.txt", 2)
+        time_us, volts = wave[:, 0] * 1e6, wave[:, 1]
+        rise = (time_us >= 0.8) & (time_us <= 3.0)
+        fall = (time_us >= 5.8) & (time_us <= 8.0)
+        rise_axes.plot(time_us[rise] - 1.0, volts[rise], label=corner)
+        fall_axes.plot(time_us[fall] - 6.0, volts[fall], label=corner)
+    rise_axes.set_title("code 0 to 1023", fontsize=10)
+    fall_axes.set_title("code 1023 to 0", fontsize=10)
+    rise_axes.set_ylabel("OUT (V)")
+    for axes in (rise_axes, fall_axes):
+        axes.set_xlabel("time after the code edge (us)")
+        axes.grid(True, linewidth=0.3)
+    fall_axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "settling.png", dpi=100)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("runs", type=Path, nargs="?", default=Path("build/signoff/twigdac/spec"))
+    parser.add_argument("--ramp", type=Path)
+    options = parser.parse_args(argv)
+    try:
+        transfer(options.runs, options.ramp)
+        noise(options.runs)
+        settling(options.runs)
+    except (MeasureError, KeyError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

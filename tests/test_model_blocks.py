@@ -1,0 +1,204 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from model import bench, blocks
+
+CASES = Path(__file__).parent / "cases"
+
+
+def kit(folder):
+    for name, sections in [("cornerMOSlv.lib", ["mos_tt", "mos_tt_mismatch", "mos_ss", "mos_ss_mismatch"]),
+                           ("cornerRES.lib", ["res_typ", "res_typ_mismatch", "res_wcs", "res_wcs_mismatch"]),
+                           ("cornerDIO.lib", ["dio_tt", "dio_ss"])]:
+        (folder / name).write_text("".join(f".LIB {section}\n.ENDL {section}\n" for section in sections))
+    return folder
+
+
+def test_header_takes_the_same_corner_with_mismatch(tmp_path):
+    kit(tmp_path)
+    header = "\n".join(["* slow", f".lib {tmp_path}/cornerMOSlv.lib mos_ss", f".lib {tmp_path}/cornerRES.lib res_wcs",
+                        f".lib {tmp_path}/cornerDIO.lib dio_ss", ".temp 125"])
+    lines = blocks.mismatch_header(header).splitlines()
+    assert lines[1].endswith("cornerMOSlv.lib mos_ss_mismatch")
+    assert lines[2].endswith("cornerRES.lib res_wcs_mismatch")
+    assert lines[3].endswith("cornerDIO.lib dio_ss")
+    assert lines[4] == ".temp 125"
+
+
+def test_header_of_a_mismatch_sample_stays(tmp_path):
+    kit(tmp_path)
+    header = f".lib {tmp_path}/cornerMOSlv.lib mos_tt_mismatch\n.lib {tmp_path}/cornerRES.lib res_typ_mismatch\n"
+    assert blocks.mismatch_header(header) == header
+
+
+def test_header_without_the_kit_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.mismatch_header(f".lib {tmp_path}/nokit/cornerMOSlv.lib mos_tt\n.lib {tmp_path}/nokit/cornerRES.lib res_typ\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.mismatch_header("* no libraries\n")
+
+
+def spread_log(ohms=1000.0, step=2.0, offsets=None, drop=None):
+    lines = []
+    for label in ("core", "divider"):
+        for k in range(blocks.UNITS_PER_SIZE):
+            if (label, k) != drop:
+                lines.append(f"unit_{label}_{k} = {ohms + (step if k % 2 else -step):.6e}")
+    if offsets is None:
+        offsets = [1e-3 + 2e-4 * (-1) ** (j // 2) if j % 2 == 0 else -5e-4 + 1e-4 * (-1) ** (j // 2) for j in range(blocks.OPAMPS)]
+    lines += [f"offset_{j} = {value:.6e}" for j, value in enumerate(offsets)]
+    return "\n".join(lines) + "\n"
+
+
+def test_spreads_read_units_and_offsets():
+    units, first, second = blocks.spreads(spread_log(), ["core", "divider"])
+    mean, sigma = units["core"]
+    assert mean == pytest.approx(1000.0)
+    assert sigma == pytest.approx(2.0 * math.sqrt(200 / 199) / 1000.0, rel=1e-9)
+    assert len(first) == len(second) == blocks.OPAMPS // 2
+    offset_a, offset_b, spread = blocks.offset_spread(first, second)
+    assert offset_a == pytest.approx(1e-3)
+    assert offset_b == pytest.approx(-5e-4)
+    assert spread == pytest.approx(math.sqrt((8 * 4e-8 + 8 * 1e-8) / 14), rel=1e-9)
+
+
+def test_offset_spread_in_both_orders():
+    wide, narrow = [0.0, 2e-3, 0.0, 2e-3], [1e-3, 1.2e-3, 1e-3, 1.2e-3]
+    assert blocks.offset_spread(wide, narrow)[2] == pytest.approx(blocks.offset_spread(narrow, wide)[2])
+    assert blocks.offset_spread(wide, narrow)[:2] == pytest.approx((1e-3, 1.1e-3))
+
+
+def test_spreads_with_a_missing_unit_fail():
+    with pytest.raises(blocks.BlockError):
+        blocks.spreads(spread_log(drop=("divider", 17)), ["core", "divider"])
+
+
+def test_spreads_with_garbled_values_fail():
+    with pytest.raises(blocks.BlockError):
+        blocks.spreads(spread_log().replace("unit_core_3 = ", "unit_core_3 = nan "), ["core", "divider"])
+    with pytest.raises(blocks.BlockError):
+        blocks.spreads(spread_log(offsets=[0.3] * blocks.OPAMPS), ["core", "divider"])
+    with pytest.raises(blocks.BlockError):
+        blocks.spreads(spread_log().replace("offset_5", "offset_x"), ["core", "divider"])
+
+
+NOMINAL = """unit_core_0 = 2.0e4
+unit_divider_0 = 886.5
+switch_ohm = 50.2
+buffer_a_error = 1.8e-4
+buffer_b_error = 5.7e-4
+input_noise_a = 2.85e-11
+input_noise_b = 2.86e-11
+"""
+
+
+def test_nominal_log_is_read():
+    units, switch, noise_a, noise_b = blocks.nominal(NOMINAL, ["core", "divider"])
+    assert units == {"core": 2.0e4, "divider": 886.5}
+    assert (switch, noise_a, noise_b) == (50.2, 2.85e-11, 2.86e-11)
+
+
+@pytest.mark.parametrize("change", [("input_noise_b = 2.86e-11\n", ""), ("2.86e-11", "nan"), ("1.8e-4", "0.3"),
+                                    ("switch_ohm = 50.2", "switch_ohm = -3")])
+def test_nominal_log_without_its_figure_fails(change):
+    with pytest.raises(blocks.BlockError):
+        blocks.nominal(NOMINAL.replace(*change), ["core", "divider"])
+
+
+def test_whole_dac_noise_is_grouped(tmp_path):
+    shutil.copy(CASES / "model_noise_totals.txt", tmp_path / "noise_totals.txt")
+    total, groups = blocks.dac_noise("dac_noise_v = 9.7467943e-06\n", tmp_path)
+    assert total == pytest.approx(9.7467943e-06)
+    assert groups["opamps"] == pytest.approx(math.sqrt(50) * 1e-6)
+    assert groups["divider"] == pytest.approx(6e-6)
+    assert groups["resistors"] == pytest.approx(2e-6)
+    assert groups["rest"] == pytest.approx(math.sqrt(5) * 1e-6)
+
+
+def test_whole_dac_noise_without_its_files_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_noise("dac_noise_v = 9.7467943e-06\n", tmp_path)
+    shutil.copy(CASES / "model_noise_totals.txt", tmp_path / "noise_totals.txt")
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_noise("no figure here\n", tmp_path)
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_noise("dac_noise_v = 2e-05\n", tmp_path)
+
+
+CORE = ["xr_u1_8 u1_7 leg_u1 vss rppd w=1u l=77.575u b=0 m=1",
+        "X13 vg sum_u1 leg_u1 vss sg13_lv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0",
+        "X14 leg_u1 sum_u1 vg vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0",
+        "X15 leg_u1 dump_u1 dump vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0"]
+
+
+def test_switch_is_copied_as_drawn():
+    lines = blocks.switch_lines(CORE)
+    assert lines == ["xsw_0 sw_vg sw_gate sw_leg 0 sg13_lv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0",
+                     "xsw_1 sw_leg sw_gate sw_vg 0 sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0"]
+
+
+def test_missing_or_miswired_switch_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.switch_lines([CORE[0], CORE[3]])
+    with pytest.raises(blocks.BlockError):
+        blocks.switch_lines([CORE[1].replace("sum_u1", "sum_u2")])
+
+
+def test_top_cell_without_its_includes():
+    cell = blocks.twigdac_cell()
+    assert cell.lower().startswith(".subckt twigdac ")
+    assert cell.lower().rstrip().split("\n")[-1].startswith(".ends")
+    assert ".include" not in cell.lower()
+
+
+def test_deck_errors_fail(tmp_path):
+    good = "* model test\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\nlet value = i(v1)\necho \"current = $&value\"\n.endc\n.end\n"
+    assert blocks.read(blocks.run(tmp_path, "good", good), "current", 1)["current"] == pytest.approx(-1e-3)
+    with pytest.raises(blocks.BlockError):
+        blocks.run(tmp_path, "bad", good.replace("r1 a 0 1k", "x1 a 0 nokit_resistor"))
+
+
+def test_bench_without_its_environment_fails(monkeypatch, capsys):
+    for name in ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_bench_with_a_netlist_lacking_the_core_fails(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "model_networks.spice").read_text())
+    (tmp_path / "header.spice").write_text("* typical\n")
+    for name, value in [("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_TEMP", 27), ("SIGNOFF_VREF", 0.9)]:
+        monkeypatch.setenv(name, str(value))
+    assert bench.main() == 1
+    assert "core" in capsys.readouterr().err
+    assert not (tmp_path / "model.json").exists()
+
+
+ERRORS = """error_a_low = 5.5e-4
+error_out_low = 0.19
+error_a_high = -3.5e-4
+error_out_high = 0.90
+error_b_idle = 6.4e-4
+error_b_full = 9.0e-4
+"""
+
+
+def test_opamp_errors_are_straight_lines():
+    offset_a, slope_a, offset_b, resistance_b = blocks.opamp_errors(ERRORS)
+    assert slope_a == pytest.approx(-9e-4 / 0.71)
+    assert offset_a + slope_a * 0.19 == pytest.approx(5.5e-4)
+    assert offset_b == pytest.approx(6.4e-4)
+    assert resistance_b == pytest.approx(2.6e-4 / blocks.LADDER_FULL)
+
+
+@pytest.mark.parametrize("change", [("error_b_full = 9.0e-4\n", ""), ("0.90", "0.45"), ("5.5e-4", "0.2"),
+                                    ("6.4e-4", "nan")])
+def test_opamp_errors_without_their_operating_point_fail(change):
+    with pytest.raises(blocks.BlockError):
+        blocks.opamp_errors(ERRORS.replace(*change))

@@ -5,3 +5,5 @@ The first cut buffered d9 to d7 with inv_4 and the binary pins with inv_1. The h
 Cause: the bench drives every pin through the same kit inverter, so a larger input cell loads its pin more.
 
 Fix: the same inv_2 on every code pin.
+
+The hand-written decoder was later replaced by the one routed from `rtl/decoder.sv`, whose skew is given in doc/logic.md.
