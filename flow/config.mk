@@ -16,6 +16,10 @@ export CORNERS = slow fast
 export DIE_AREA = 0 0 150 150
 export CORE_AREA = 25 25 125 125
 
+# No buffers on the ports. The selects drive one o21ai input each a few microns away, and
+# port buffers would double the cells that every whole-DAC simulation carries.
+export DONT_BUFFER_PORTS = 1
+
 # Fill, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 

@@ -10,6 +10,7 @@ module decoder (en,
  output [13:0] dump_select;
  output [13:0] sum_select;
 
+ wire net2;
  wire _02_;
  wire _03_;
  wire _04_;
@@ -18,247 +19,132 @@ module decoder (en,
  wire _07_;
  wire _08_;
  wire _09_;
- wire net1;
- wire net2;
  wire net3;
  wire net4;
  wire net5;
- wire net6;
- wire net7;
- wire net8;
- wire net9;
- wire net10;
- wire net12;
- wire net13;
- wire net14;
- wire net15;
- wire net16;
- wire net17;
- wire net18;
- wire net19;
- wire net20;
- wire net21;
- wire net22;
- wire net23;
- wire net24;
- wire net25;
- wire net11;
- wire net26;
- wire net27;
- wire net28;
- wire net29;
- wire net30;
- wire net31;
- wire net32;
- wire net33;
- wire net34;
- wire net35;
- wire net36;
- wire net37;
- wire net38;
- wire net39;
- wire net49;
- wire net50;
- wire net51;
 
- sg13g2_and2_1 _11_ (.A(net51),
-    .B(net7),
-    .X(net22));
- sg13g2_and2_2 _12_ (.A(net11),
-    .B(net10),
-    .X(net13));
- sg13g2_and2_1 _14_ (.A(net50),
-    .B(net13),
-    .X(net15));
- sg13g2_and2_1 _15_ (.A(net51),
-    .B(net2),
-    .X(net17));
- sg13g2_o21ai_1 _16_ (.B1(net11),
+ sg13g2_and2_1 _11_ (.A(net2),
+    .B(d[6]),
+    .X(dump_select[6]));
+ sg13g2_and2_2 _12_ (.A(enable),
+    .B(d[9]),
+    .X(dump_select[10]));
+ sg13g2_and2_1 _14_ (.A(net4),
+    .B(dump_select[10]),
+    .X(dump_select[12]));
+ sg13g2_and2_1 _15_ (.A(net2),
+    .B(d[1]),
+    .X(dump_select[1]));
+ sg13g2_o21ai_1 _16_ (.B1(enable),
     .Y(_02_),
-    .A1(net10),
-    .A2(net50));
- sg13g2_inv_1 _17_ (.Y(net24),
+    .A1(d[9]),
+    .A2(net4));
+ sg13g2_inv_1 _17_ (.Y(dump_select[8]),
     .A(_02_));
- sg13g2_and2_1 _18_ (.A(net51),
-    .B(net6),
-    .X(net21));
- sg13g2_and2_1 _19_ (.A(net51),
-    .B(net4),
-    .X(net19));
- sg13g2_and2_1 _20_ (.A(net51),
-    .B(net5),
-    .X(net20));
- sg13g2_nor2_1 _21_ (.A(net50),
-    .B(net8),
+ sg13g2_and2_1 _18_ (.A(net2),
+    .B(d[5]),
+    .X(dump_select[5]));
+ sg13g2_and2_1 _19_ (.A(net2),
+    .B(d[3]),
+    .X(dump_select[3]));
+ sg13g2_and2_1 _20_ (.A(net2),
+    .B(d[4]),
+    .X(dump_select[4]));
+ sg13g2_nor2_1 _21_ (.A(net4),
+    .B(d[7]),
     .Y(_03_));
  sg13g2_nor2b_1 _22_ (.A(_03_),
-    .B_N(net13),
-    .Y(net14));
- sg13g2_and2_1 _23_ (.A(net51),
-    .B(net3),
-    .X(net18));
- sg13g2_inv_2 _24_ (.Y(_04_),
-    .A(net11));
- sg13g2_a21oi_1 _25_ (.A1(net10),
-    .A2(net9),
-    .Y(net29),
-    .B1(net49));
- sg13g2_nor3_1 _26_ (.A(net10),
-    .B(net9),
-    .C(net8),
-    .Y(_05_));
- sg13g2_nor2_1 _27_ (.A(net49),
-    .B(_05_),
-    .Y(net23));
- sg13g2_o21ai_1 _28_ (.B1(net10),
-    .Y(_06_),
-    .A1(net50),
-    .A2(net8));
- sg13g2_and2_1 _29_ (.A(net11),
-    .B(_06_),
-    .X(net28));
- sg13g2_nand2b_1 _30_ (.Y(_07_),
-    .B(net11),
-    .A_N(net10));
- sg13g2_inv_1 _31_ (.Y(net27),
-    .A(_07_));
- sg13g2_a21oi_1 _32_ (.A1(net9),
-    .A2(net8),
-    .Y(_08_),
-    .B1(net10));
- sg13g2_nor2_1 _33_ (.A(net49),
-    .B(_08_),
-    .Y(net25));
- sg13g2_a21oi_1 _34_ (.A1(net50),
-    .A2(net8),
-    .Y(net39),
-    .B1(_07_));
- sg13g2_nor2_1 _35_ (.A(net50),
-    .B(_07_),
-    .Y(net38));
- sg13g2_nor3_1 _36_ (.A(net50),
-    .B(net8),
-    .C(_07_),
-    .Y(net37));
- sg13g2_nor2_1 _37_ (.A(_04_),
-    .B(net7),
-    .Y(net36));
- sg13g2_and3_1 _38_ (.X(net16),
-    .A(net50),
-    .B(net8),
-    .C(net13));
- sg13g2_nand3_1 _39_ (.B(net9),
-    .C(net8),
-    .A(net10),
-    .Y(_09_));
- sg13g2_and2_1 _40_ (.A(net11),
-    .B(_09_),
-    .X(net30));
- sg13g2_nor2_1 _41_ (.A(_04_),
-    .B(net6),
-    .Y(net35));
- sg13g2_and2_1 _42_ (.A(net51),
-    .B(net1),
-    .X(net12));
- sg13g2_nor2_1 _43_ (.A(_04_),
-    .B(net5),
-    .Y(net34));
- sg13g2_nor2_1 _44_ (.A(net49),
-    .B(net4),
-    .Y(net33));
- sg13g2_nor2_1 _45_ (.A(_04_),
-    .B(net3),
-    .Y(net32));
- sg13g2_nor2_1 _46_ (.A(_04_),
-    .B(net2),
-    .Y(net31));
- sg13g2_nor2_1 _47_ (.A(net49),
-    .B(net1),
-    .Y(net26));
- sg13g2_buf_1 input1 (.A(d[0]),
-    .X(net1));
- sg13g2_buf_1 input10 (.A(d[9]),
-    .X(net10));
- sg13g2_buf_1 input11 (.A(en),
-    .X(net11));
- sg13g2_buf_1 input2 (.A(d[1]),
-    .X(net2));
- sg13g2_buf_1 input3 (.A(d[2]),
-    .X(net3));
- sg13g2_buf_1 input4 (.A(d[3]),
-    .X(net4));
- sg13g2_buf_1 input5 (.A(d[4]),
-    .X(net5));
- sg13g2_buf_1 input6 (.A(d[5]),
-    .X(net6));
- sg13g2_buf_1 input7 (.A(d[6]),
-    .X(net7));
- sg13g2_buf_1 input8 (.A(d[7]),
-    .X(net8));
- sg13g2_buf_1 input9 (.A(d[8]),
-    .X(net9));
- sg13g2_buf_1 output12 (.A(net12),
-    .X(dump_select[0]));
- sg13g2_buf_1 output13 (.A(net13),
-    .X(dump_select[10]));
- sg13g2_buf_1 output14 (.A(net14),
-    .X(dump_select[11]));
- sg13g2_buf_1 output15 (.A(net15),
-    .X(dump_select[12]));
- sg13g2_buf_1 output16 (.A(net16),
-    .X(dump_select[13]));
- sg13g2_buf_1 output17 (.A(net17),
-    .X(dump_select[1]));
- sg13g2_buf_1 output18 (.A(net18),
+    .B_N(dump_select[10]),
+    .Y(dump_select[11]));
+ sg13g2_and2_1 _23_ (.A(net2),
+    .B(d[2]),
     .X(dump_select[2]));
- sg13g2_buf_1 output19 (.A(net19),
-    .X(dump_select[3]));
- sg13g2_buf_1 output20 (.A(net20),
-    .X(dump_select[4]));
- sg13g2_buf_1 output21 (.A(net21),
-    .X(dump_select[5]));
- sg13g2_buf_1 output22 (.A(net22),
-    .X(dump_select[6]));
- sg13g2_buf_1 output23 (.A(net23),
-    .X(dump_select[7]));
- sg13g2_buf_1 output24 (.A(net24),
-    .X(dump_select[8]));
- sg13g2_buf_1 output25 (.A(net25),
-    .X(dump_select[9]));
- sg13g2_buf_1 output27 (.A(net26),
-    .X(sum_select[0]));
- sg13g2_buf_1 output28 (.A(net27),
-    .X(sum_select[10]));
- sg13g2_buf_1 output29 (.A(net28),
+ sg13g2_inv_2 _24_ (.Y(_04_),
+    .A(net2));
+ sg13g2_a21oi_1 _25_ (.A1(d[9]),
+    .A2(net3),
+    .Y(sum_select[12]),
+    .B1(net5));
+ sg13g2_nor3_1 _26_ (.A(d[9]),
+    .B(net3),
+    .C(d[7]),
+    .Y(_05_));
+ sg13g2_nor2_1 _27_ (.A(net5),
+    .B(_05_),
+    .Y(dump_select[7]));
+ sg13g2_o21ai_1 _28_ (.B1(d[9]),
+    .Y(_06_),
+    .A1(net3),
+    .A2(d[7]));
+ sg13g2_and2_1 _29_ (.A(enable),
+    .B(_06_),
     .X(sum_select[11]));
- sg13g2_buf_1 output30 (.A(net29),
-    .X(sum_select[12]));
- sg13g2_buf_1 output31 (.A(net30),
+ sg13g2_nand2b_1 _30_ (.Y(_07_),
+    .B(enable),
+    .A_N(d[9]));
+ sg13g2_inv_1 _31_ (.Y(sum_select[10]),
+    .A(_07_));
+ sg13g2_a21oi_1 _32_ (.A1(net3),
+    .A2(d[7]),
+    .Y(_08_),
+    .B1(d[9]));
+ sg13g2_nor2_1 _33_ (.A(net5),
+    .B(_08_),
+    .Y(dump_select[9]));
+ sg13g2_a21oi_1 _34_ (.A1(net4),
+    .A2(d[7]),
+    .Y(sum_select[9]),
+    .B1(_07_));
+ sg13g2_nor2_1 _35_ (.A(net3),
+    .B(_07_),
+    .Y(sum_select[8]));
+ sg13g2_nor3_1 _36_ (.A(net3),
+    .B(d[7]),
+    .C(_07_),
+    .Y(sum_select[7]));
+ sg13g2_nor2_1 _37_ (.A(_04_),
+    .B(d[6]),
+    .Y(sum_select[6]));
+ sg13g2_and3_1 _38_ (.X(dump_select[13]),
+    .A(net3),
+    .B(d[7]),
+    .C(dump_select[10]));
+ sg13g2_nand3_1 _39_ (.B(net3),
+    .C(d[7]),
+    .A(d[9]),
+    .Y(_09_));
+ sg13g2_and2_1 _40_ (.A(enable),
+    .B(_09_),
     .X(sum_select[13]));
- sg13g2_buf_1 output32 (.A(net31),
-    .X(sum_select[1]));
- sg13g2_buf_1 output33 (.A(net32),
-    .X(sum_select[2]));
- sg13g2_buf_1 output34 (.A(net33),
-    .X(sum_select[3]));
- sg13g2_buf_1 output35 (.A(net34),
-    .X(sum_select[4]));
- sg13g2_buf_1 output36 (.A(net35),
-    .X(sum_select[5]));
- sg13g2_buf_1 output37 (.A(net36),
-    .X(sum_select[6]));
- sg13g2_buf_1 output38 (.A(net37),
-    .X(sum_select[7]));
- sg13g2_buf_1 output39 (.A(net38),
-    .X(sum_select[8]));
- sg13g2_buf_1 output40 (.A(net39),
-    .X(sum_select[9]));
- sg13g2_buf_2 place47 (.A(net11),
+ sg13g2_nor2_1 _41_ (.A(_04_),
+    .B(d[5]),
+    .Y(sum_select[5]));
+ sg13g2_and2_1 _42_ (.A(net2),
+    .B(d[0]),
+    .X(dump_select[0]));
+ sg13g2_nor2_1 _43_ (.A(_04_),
+    .B(d[4]),
+    .Y(sum_select[4]));
+ sg13g2_nor2_1 _44_ (.A(net5),
+    .B(d[3]),
+    .Y(sum_select[3]));
+ sg13g2_nor2_1 _45_ (.A(_04_),
+    .B(d[2]),
+    .Y(sum_select[2]));
+ sg13g2_nor2_1 _46_ (.A(_04_),
+    .B(d[1]),
+    .Y(sum_select[1]));
+ sg13g2_nor2_1 _47_ (.A(net5),
+    .B(d[0]),
+    .Y(sum_select[0]));
+ sg13g2_buf_1 fanout2 (.A(en),
+    .X(net2));
+ sg13g2_buf_1 fanout3 (.A(en),
     .X(enable));
- sg13g2_buf_1 place50 (.A(_04_),
-    .X(net49));
- sg13g2_buf_1 place51 (.A(net9),
-    .X(net50));
- sg13g2_buf_1 place52 (.A(net11),
-    .X(net51));
+ sg13g2_buf_1 fanout4 (.A(d[8]),
+    .X(net3));
+ sg13g2_buf_1 fanout5 (.A(d[8]),
+    .X(net4));
+ sg13g2_buf_1 place6 (.A(_04_),
+    .X(net5));
 endmodule

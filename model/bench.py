@@ -51,10 +51,13 @@ def simulate(env):
     sizes = {"core": most_common_size(core_devices, "core"), "divider": most_common_size(divider_devices, "cmdiv")}
 
     # Block simulations, then the whole DAC
+    header_text = Path(env["SIGNOFF_HEADER"]).read_text()
     header = folder / "header_mismatch.spice"
-    header.write_text(blocks.mismatch_header(Path(env["SIGNOFF_HEADER"]).read_text()))
+    header.write_text(blocks.mismatch_header(header_text))
+    nominal_header = folder / "header_nominal.spice"
+    nominal_header.write_text(blocks.nominal_header(header_text))
     spread_log = blocks.run(folder, "spread", blocks.spread_deck(header, env["SIGNOFF_NETLIST"], sizes))
-    nominal_log = blocks.run(folder, "nominal", blocks.nominal_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], sizes,
+    nominal_log = blocks.run(folder, "nominal", blocks.nominal_deck(nominal_header, env["SIGNOFF_NETLIST"], sizes,
                                                                       blocks.switch_lines(core_lines)))
     noise_log = blocks.run(folder, "dac_noise", blocks.dac_noise_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
 

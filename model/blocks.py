@@ -63,6 +63,26 @@ def mismatch_header(text):
     return "\n".join(lines) + "\n"
 
 
+def nominal_header(text):
+    """The header with every _mismatch library section switched back to its nominal section.
+
+    A mismatch sample's header names the _mismatch sections. The nominal deck takes the
+    nominal ones, so that one draw of the opamps does not become the systematic error that
+    every model draw shares. Headers of corner runs come back unchanged.
+    """
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].lower().endswith("_mismatch"):
+            section = words[2][: -len("_mismatch")]
+            library = Path(words[1]).read_text(errors="replace") if Path(words[1]).is_file() else ""
+            if not re.search(rf"(?im)^\s*\.lib\s+{re.escape(section)}\s*$", library):
+                raise BlockError(f"{words[1]} has no nominal section {section}")
+            line = f".lib {words[1]} {section}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def twigdac_cell():
     """The .subckt twigdac block of spice/twigdac.spice, without the .include lines of its cells."""
     text = (ROOT / "spice/twigdac.spice").read_text()

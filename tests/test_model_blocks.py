@@ -41,6 +41,28 @@ def test_header_without_the_kit_fails(tmp_path):
         blocks.mismatch_header("* no libraries\n")
 
 
+def test_nominal_header_of_a_mismatch_sample(tmp_path):
+    kit(tmp_path)
+    header = "\n".join([f".lib {tmp_path}/cornerMOSlv.lib mos_tt_mismatch", f".lib {tmp_path}/cornerRES.lib res_typ_mismatch",
+                        f".lib {tmp_path}/cornerDIO.lib dio_tt", ".temp 27"])
+    lines = blocks.nominal_header(header).splitlines()
+    assert lines[0].endswith("cornerMOSlv.lib mos_tt")
+    assert lines[1].endswith("cornerRES.lib res_typ")
+    assert lines[2:] == [f".lib {tmp_path}/cornerDIO.lib dio_tt", ".temp 27"]
+
+
+def test_nominal_header_of_a_corner_stays(tmp_path):
+    kit(tmp_path)
+    header = f".lib {tmp_path}/cornerMOSlv.lib mos_ss\n.lib {tmp_path}/cornerRES.lib res_wcs\n"
+    assert blocks.nominal_header(header) == header
+
+
+def test_nominal_header_without_the_section_fails(tmp_path):
+    kit(tmp_path)
+    with pytest.raises(blocks.BlockError):
+        blocks.nominal_header(f".lib {tmp_path}/cornerMOSlv.lib mos_ff_mismatch\n")
+
+
 def spread_log(ohms=1000.0, step=2.0, offsets=None, drop=None):
     lines = []
     for label in ("core", "divider"):

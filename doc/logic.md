@@ -12,7 +12,7 @@ The decoder is written in SystemVerilog (`rtl/decoder.sv`), has no clock and no 
 | `en` | input | high enables |
 | `dump_select[13:0]` | output | EN and the leg's line: the DUMP half of the pair turns on |
 | `sum_select[13:0]` | output | EN and not the leg's line: the SUM half of the pair turns on |
-| `enable` | output | EN, buffered for the 28 gate-pair inputs and the termination driver |
+| `enable` | output | EN through a buffer, for the 28 gate-pair inputs and the termination driver |
 
 Bits 13 to 7 of each select bus are u7 to u1, and bits 6 to 0 are b6 to b0. In `drivers` the nets are named by leg (`dump_select_u4`, `sum_select_b0`), and each gate pair takes `dump_select` where the hand-written decoder gave `sel`, `sum_select` where it gave `sel_n`, and `enable` where it gave the buffered EN.
 
@@ -44,7 +44,8 @@ A derate of 1.05 late and 0.95 early covers on-chip variation. The pins are driv
 |---|---|---|
 | `SYNTH_HDL_FRONTEND` | slang | SystemVerilog source |
 | `CORNERS` | slow fast | the flow repairs and reports at both sign-off corners |
-| `DIE_AREA`, `CORE_AREA` | 0 0 150 150, 25 25 125 125 | the power grid's rings and straps need this room even for 79 cells |
+| `DIE_AREA`, `CORE_AREA` | 0 0 150 150, 25 25 125 125 | the power grid's rings and straps need this room even for 41 cells |
+| `DONT_BUFFER_PORTS` | 1 | port buffers doubled the cells that every whole-DAC simulation carries (doc/notes/logic-port-buffers.md) |
 | `FILL_CELLS` | sg13g2_fill_1 sg13g2_fill_2 | fill without decap cells |
 | `HOLD_SLACK_MARGIN` | 0.02 ns | hold repair margin |
 | `NUM_CORES` | 3 | given by `flow/run_flow.py` |
@@ -55,7 +56,7 @@ The script then compares the routed netlist with the committed `flow/decoder_rou
 
 ## Netlist and SPICE
 
-`flow/netlist_to_spice.py` turns the committed netlist into `spice/decoder.spice`, the subcircuit `decoder`, with each cell's pins in the order of the kit's `sg13g2_stdcell.spice` and VDD and VSS added. Cells with supply pins only (fill and decap) are left out, and the flow's final netlist holds none. The SPICE has no wiring inside the block, which is small (617 um2 of cells) and whose wire capacitance the flow's timing includes. Bus bits become `name_index` nodes (`d[9]` is `d_9`). An unknown cell, an open pin, a constant, an `assign` or any line that can't be read stops the generator.
+`flow/netlist_to_spice.py` turns the committed netlist into `spice/decoder.spice`, the subcircuit `decoder`, with each cell's pins in the order of the kit's `sg13g2_stdcell.spice` and VDD and VSS added. Cells with supply pins only (fill and decap) are left out, and the flow's final netlist holds none. The SPICE has no wiring inside the block, which is small (339 um2 of cells, 9765 um2 with fill) and whose wire capacitance the flow's timing includes. Bus bits become `name_index` nodes (`d[9]` is `d_9`). An unknown cell, an open pin, a constant, an `assign` or any line that can't be read stops the generator.
 
 `decoder` is a leaf `[[cell]]` of the sign-off configuration (doc/notes/logic-decoder-not-found.md). Both files are regenerated together:
 
@@ -75,29 +76,22 @@ The planted fault `tests/faults/logic_thermometer_late.patch` compares D[9:7] wi
 
 | Figure | Value | Run |
 |---|---|---|
-| `logic_bench.failures`, RTL and routed | 0 | build/sim/logic_bench_typical |
-| `logic_bench.unknown_outputs`, RTL and routed | 0 | build/sim/logic_bench_typical |
-| `logic_flow.route_violations` | 0 | build/sim/logic_flow_typical |
-| Setup slack, slow and fast | 1.066 ns, 1.611 ns | build/sim/logic_flow_typical |
-| Hold slack, slow and fast | 0.307 ns, 0.128 ns | build/sim/logic_flow_typical |
-| Thermometer to binary skew from timing, slow and fast | 0.552 ns, 0.232 ns | build/sim/logic_flow_typical |
-| Cells | 79 (36 logic, 43 port and repair buffers) | build/sim/logic_flow_typical |
-| Planted fault, `logic_bench.failures` | 1793 | logic_fault_typical, in a git worktree with the patch applied |
+| `logic_bench.failures`, RTL and routed | 0 | `signoff sim signoff/twigdac.toml logic_bench` |
+| `logic_bench.unknown_outputs`, RTL and routed | 0 | the same run |
+| `logic_flow.route_violations` | 0 | `python3 -m flow.run_flow --work build/logic_flow --update` |
+| Setup slack, slow and fast | 0.454 ns, 1.380 ns | the same run |
+| Hold slack, slow and fast | 0.117 ns, 0.047 ns | the same run |
+| Thermometer to binary skew from timing, slow and fast | 0.539 ns, 0.219 ns | the same run |
+| Cells | 41 (36 logic, 5 fanout and repair buffers) | the same run |
+| Planted fault, `logic_bench.failures` | 1793 | `logic_bench` in a copy of the tree with the patch applied |
 
-The whole DAC with the routed decoder in `drivers`, on the extracted core, gives the same figures as the hand-written decoder, because these benches read the output after each code has settled:
+The whole DAC with the routed decoder in `drivers`, on the extracted core, gives the same static figures as the hand-written decoder, because these benches read the output after each code has settled. `dac_function` gave a smallest step of 0.912 LSB at typical and 0.949 LSB at slow_cold, both as with the hand-written decoder (`signoff sim`, one run each).
 
-| Bench, corner | Figure | Hand-written decoder | Run |
+The skew at the carry is where the routed decoder is worse. On `logic_skew` (`make skew`), the spread of the eight switch-gate edges through 511 to 512 and back:
+
+| Corner | Routed decoder | Routed with port buffers | Hand-written decoder |
 |---|---|---|---|
-| `dac_function`, typical | min_step_lsb 0.912 | 0.912 | build/sim/logic_function_typical |
-| `dac_function`, slow | min_step_lsb 0.924 | 0.924 | build/sim/logic_function_slow |
-| `dac_settling`, typical | settle_us 0.588 | 0.59 | build/sim/logic_settling_typical |
-| `dac_span`, typical | span 0.7125 V, code 0 at 0.1914 V, code 1023 at 0.9039 V | 0.713, 0.191, 0.904 | build/sim/logic_span_typical |
+| typical | 179 ps, 185 ps | 121 ps, 106 ps | 30 ps, 45 ps |
+| slow | 232 ps, 245 ps | 193 ps, 162 ps | 47 ps, 62 ps |
 
-The skew at the carry is where the routed decoder is worse. On the same `logic_skew` bench:
-
-| Corner | Routed decoder, 511 to 512 and back | Hand-written decoder | Runs |
-|---|---|---|---|
-| typical | 121 ps, 106 ps | 30 ps, 45 ps | build/sim/logic_skew_routed_typical, logic_skew_hand_typical |
-| slow | 193 ps, 162 ps | 47 ps, 62 ps | build/sim/logic_skew_routed_slow, logic_skew_hand_slow |
-
-The routed decoder's skew is about four times the hand-written one's, and its delay from the pin is 645 ps against 494 ps at typical. The thermometer paths have two levels of cells and their pins drive 8 to 12 gates, while a binary select is one and2 or nor2. At the slow corner the skew reaches about 0.2 ns, which costs about 0.3 LSB of glitch at the carry and decays well within settling. No row sees it, and constraining the delay tighter did not close the gap (doc/notes/logic-max-delay-skew.md).
+The thermometer paths have two levels of cells and the D[9:7] pins drive their gates directly, while a binary select is one and2 or nor2. At the slow corner the skew reaches about 0.25 ns, which costs about 0.35 LSB of glitch at the carry and decays well within settling. No row sees it. Constraining the delay tighter did not close the gap (doc/notes/logic-max-delay-skew.md), and the port buffers, which give every pin one equal load, cost more in simulation than they gain (doc/notes/logic-port-buffers.md).

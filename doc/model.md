@@ -55,7 +55,7 @@ Every input comes from the run's own corner. The decks are written into the run 
 | e_A², e_B² | `nominal.sp` | A and B as unity-gain buffers on one bias block, loaded as above, `inoise_total` squared over 100 Hz to 100 kHz |
 | T, V_REF | environment | `SIGNOFF_TEMP` and `SIGNOFF_VREF`. The 1 kOhm source is the fixture's |
 
-At a corner run without samples the header names the kit's nominal library sections. `spread.sp` takes a copy of it with the same corner's `_mismatch` sections (`res_wcs` becomes `res_wcs_mismatch`, `mos_ss` becomes `mos_ss_mismatch`), so the sigma is simulated at every corner. A mismatch sample's header already names them. The nominal values come from `nominal.sp` because the mean of the mismatch draws is not the nominal unit: 200 core units average 20014 Ohm against a nominal 20000 Ohm (model run at typical).
+At a corner run without samples the header names the kit's nominal library sections. `spread.sp` takes a copy of it with the same corner's `_mismatch` sections (`res_wcs` becomes `res_wcs_mismatch`, `mos_ss` becomes `mos_ss_mismatch`), so the sigma is simulated at every corner. A mismatch sample's header already names them, and there `nominal.sp` takes a copy switched back to the nominal sections, so that one draw of the opamps does not become the systematic error that all 1000 model draws share. The nominal values come from `nominal.sp` because the mean of the mismatch draws is not the nominal unit: 200 core units average 20014 Ohm against a nominal 20000 Ohm (model run at typical).
 
 Because R_F and R_INJ are read from the extracted core, a slip in the drawn core moves the model. The planted fault below is such a slip.
 
