@@ -11,6 +11,10 @@ Vground vss 0 0
 Vref ref_source 0 {vref}
 Rsource ref_source ref 1k
 
+* At slow_cold the kit's MOS models stall with 'timestep too small' on REF during the 1 us
+* ramp with the default 1 pA abstol, as dac_function does at slow (doc/notes/function-timestep-slow.md).
+.option abstol=1e-11 chgtol=1e-15
+
 * Output load
 Cload out vss 20p
 Rload out vss 50k

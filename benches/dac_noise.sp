@@ -24,20 +24,23 @@ vcode0 d0_in 0 dc {vdd}
 .control
 set num_threads=1
 alter vref acmag = 1
+
+* Code 512 with every generator's total. The summary keeps one point of the spectrum, so a
+* second run without it gives the spectrum.
 noise v(out) vref dec 20 100 100k 1000
-setplot noise1
-wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let noise_uvrms = onoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"
 print all > noise_totals.txt
+noise v(out) vref dec 20 100 100k
+setplot noise3
+wrdata noise_spectrum.txt onoise_spectrum
 
 * Code 0, the noisiest code, with every source high
 let level = @vcode8[dc]
 alter vcode9 dc = level
-noise v(out) vref dec 20 100 100k 1000
-* The second run's integrated noise is plot noise4
-setplot noise4
+noise v(out) vref dec 20 100 100k
+setplot noise6
 let noise_code0_uvrms = onoise_total*1e6
 echo "noise_code0_uvrms = $&noise_code0_uvrms"
 
@@ -52,8 +55,8 @@ alter vcode3 dc = 0
 alter vcode2 dc = 0
 alter vcode1 dc = 0
 alter vcode0 dc = 0
-noise v(out) vref dec 20 100 100k 1000
-setplot noise6
+noise v(out) vref dec 20 100 100k
+setplot noise8
 let noise_code1023_uvrms = onoise_total*1e6
 echo "noise_code1023_uvrms = $&noise_code1023_uvrms"
 .endc

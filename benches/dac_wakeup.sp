@@ -21,6 +21,10 @@ vcode2 d2_in vdd_logic dc 0
 vcode1 d1_in vdd_logic dc 0
 vcode0 d0_in vdd_logic dc 0
 
+* At slow_cold the kit's MOS models stall with 'timestep too small' on the quiet d9 pin during
+* the supply ramp with the default 1 pA abstol (doc/notes/function-timestep-slow.md).
+.option abstol=1e-11 chgtol=1e-15
+
 .control
 set num_threads=1
 save v(out)

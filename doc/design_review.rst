@@ -119,8 +119,8 @@ The first cut of every block was read as netlists and run at the four corners, w
      - Kept as is while the smallest step stays above 0.6 LSB at every corner. A dummy gate per leg on VG is the fix if it does not.
      - ``dac_function`` on the extracted core: smallest step 0.78 LSB at fast (0.776 on the schematic), 0.91 at typical, 0.92 at slow and 0.95 at slow_cold. ``dac_static``: worst DNL at a major carry 0.31 LSB over 30 samples. ``core_static``: 0.18 LSB at fast on the schematic core without mismatch, most of it this leakage.
 
-Review of the layout plan
--------------------------
+Review of the layout, logic and model plan
+------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +136,23 @@ Review of the layout plan
      - high
      - Legs of equal link length in wide metal, VG and DUMP as wide Metal4 buses tapped at the centre. ``layout/core.py`` computes each leg's link resistance and each leg's bus drop from its own shapes and the kit's worst-case sheet and via resistance.
      - ``core_wiring`` in ``signoff/core.toml``: link resistance 65.0 to 75.1 Ohm, a spread of 10.1 Ohm against the 60 Ohm goal, and a bus drop of 0.014 mV against 0.2 mV. ``core_static`` on the extracted core: worst DNL at a major carry 0.38 LSB over 30 samples.
+   * - L2
+     - A model that holds only the opamps' noise still lands within 1.5 dB of the total (32.3 against 38.0 uVrms at typical), although it misses 28 % of the noise power.
+     - medium
+     - The model adds the thermal noise of R_F, R_INJ, the ladder and the divider's source resistance at each corner's temperature and resistor values, takes the opamps' band-integrated noise with flicker from a block simulation, and prints each group's share beside the transistors' shares from the same run.
+     - ``model`` at code 512: 37.9 against 38.0 uVrms at typical (0.028 dB), 0.041 dB at worst over the corners. Shares at typical, model against transistors: opamps 32.1 and 32.1, divider 15.4 and 15.6, resistors 13.0 and 13.2 uVrms.
+   * - L3
+     - The stock flow times one corner, and a min/max delay window wide enough for both corners passes an unmatched decoder as well as a matched one.
+     - medium
+     - One flow run with CORNERS = slow fast. The routed netlist is timed at both corners in one session with a 5 % derate, only a maximum delay of 2 ns is constrained, and the skew is measured.
+     - ``logic_flow``: no routing violation, setup slack 0.454 ns and hold slack 0.047 ns over both corners, skew 0.539 ns at slow. ``make skew`` on the drivers in SPICE: 232 and 245 ps at the 511 to 512 carry at slow, four times the hand-written decoder's (doc/logic.md).
+   * - L4
+     - The plan scaled switch size with leg current, while the first cut uses one size for all 29 switches. Drawing either against the other fails LVS.
+     - low
+     - The plan follows the first cut: one switch size, about −0.05 LSB at a carry.
+     - LVS of the core in ``signoff/core.toml``: 192 devices and 34 ports match.
+   * - L5
+     - The decoder has no state, so a reset test with EN low and a driven code cannot fail, and a thermometer line left ungated gives a wrong level, not an unknown.
+     - low
+     - The reset test holds D[9:0] at X, at Z and at a mix of both while EN is low, requires every output known and every switch open, then raises EN with a known code, on the RTL and on the routed netlist.
+     - ``logic_bench``: 0 failures and 0 unknown outputs. A test case with one ungated line (``tests/cases/logic_decoder_ungated.sv``) gives unknown outputs, and the planted fault ``tests/faults/logic_thermometer_late.patch`` is caught by ``logic_bench``.

@@ -9,7 +9,7 @@ The circuit is the biased inverting opamp (Low power data converters for specifi
 ```
  REF ─┬──────────── core: 7 unary legs + 7-bit R-2R, 14 NMOS switch pairs ─┬── VG ──┬── R_INJ ── VSS
       │                         ▲ gate pairs                              │        ├── opamp A (−) ── OUT
-      │                  drivers: 3-to-7 decoder, EN gating ◄── D[9:0]    │        └── R_F ∥ C_F ── OUT
+      │         drivers: decoder routed from RTL, EN gating ◄── D[9:0]    │        └── R_F ∥ C_F ── OUT
       │                         ▲ EN                                      └── VP (dump) ◄──┐
       └── cmdiv: rppd divider, cap_cmim ── VCMF ── opamp B (unity buffer) ── VP ───────────┴── opamp A (+)
                  bias: beta multiplier with start-up and EN ── IBIAS_A, IBIAS_B
@@ -33,44 +33,31 @@ With I_U the LSB current of the ladder and a code bit of 1 steering its leg to V
 
 ## Results
 
-Figures from the last CI run of `signoff run signoff/twigdac.toml` and `signoff run signoff/core.toml` in a clean clone (all seeds are fixed, so every run of these sources gives the same figures). In the whole-DAC runs the core (ladder, switches, R_F, R_INJ, C_F) is the netlist extracted from its layout, with capacitance only, and the opamps, drivers, bias and divider are transistor-level schematics with junction areas and estimated wire loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 125 C, passives wcs; fast is ff, 1.32 V, -40 C, passives bcs; slow_cold is ss, 1.08 V, -40 C, passives wcs. Every row with a limit is met at every corner where it applies.
+Every row of the specification is met at every corner where it applies, in the last CI run of `signoff run signoff/twigdac.toml` and `signoff run signoff/core.toml` in a clean clone. In the whole-DAC runs the core (ladder, switches, R_F, R_INJ, C_F) is the netlist extracted from its layout, with capacitance only, and the opamps, decoder, drivers, bias and divider are transistor-level schematics with junction areas and estimated wire loads. All seeds are fixed, so every run of these sources gives the same figures. `doc/datasheet.md` gives every figure at every corner, with its bench and netlist.
 
-| Row | Limit | typical | slow | fast | slow_cold | Netlist |
-|---|---|---|---|---|---|---|
-| Smallest step over the code sequence (dac_function) | at least 0.2 LSB | 0.912 | 0.924 | 0.781 | 0.949 | extracted core |
-| Output noise, 100 Hz to 100 kHz, code 512 (dac_noise) | at most 60 uVrms | 38.0 | 45.9 | 31.6 | 35.4 | extracted core |
-| DNL at the major carries, 30 mismatch samples (dac_static) | at most 0.8 LSB | 0.310 worst | | | | extracted core |
-| Code-512 error, 30 mismatch samples (dac_static) | at most 30 mV | 5.31 worst | | | | extracted core |
-| Span at 1.08 V (dac_span) | at least 0.68 V | 0.713 | 0.716 | 0.708 | 0.716 | extracted core |
-| Output at code 0, 1.08 V (dac_span) | at least 0.15 V | 0.191 | 0.195 | 0.189 | 0.193 | extracted core |
-| Output at code 1023, 1.08 V (dac_span) | at most 0.93 V | 0.904 | 0.911 | 0.897 | 0.909 | extracted core |
-| Settling to 0.5 LSB, full-scale step (dac_settling) | at most 1.5 us | 0.59 | 0.74 | 0.73 | 1.01 | extracted core |
-| Phase margin of A at code 1023 (main_loop) | at least 55 deg | 71.6 | 78.9 | 62.6 | 72.3 | extracted core |
-| Phase margin of B, worse of codes 0 and 1023 (buffer_loop) | at least 55 deg | 85.6 | 89.2 | 80.8 | 88.3 | extracted core |
-| Bias start-up, worst of three cases (bias_startup) | at most 5 us | 0.24 | 0.39 | 0.25 | 0.38 | extracted core |
-| Supply power at code 512 (dac_power) | at most 600 uW | 326 | | | | extracted core |
-| Output noise stretch goal (dac_noise) | at most 40 uVrms | 38.0 | 45.9 | 31.6 | 35.4 | extracted core; missed at slow |
-| Output noise at code 0, the noisiest code (dac_noise) | none | 42.8 uVrms | 51.3 | 35.6 | 39.9 | extracted core |
-| Wake-up to 0.5 LSB (dac_wakeup) | none | 0.96 us | 1.24 us | 0.70 us | 1.14 us | extracted core |
-| Opamp input noise, band average (opamp_noise) | none | 16.9 nV/rtHz | 20.4 | 14.0 | 15.9 | schematic (opamp alone) |
-| Common-mode filter corner (cmdiv_ac) | none | 1.85 MHz | 1.52 MHz | 2.28 MHz | 1.56 MHz | schematic (divider alone) |
-
-The core on its own, with VG, DUMP and OUT held at the common mode:
-
-| Row | Limit | Figure | Source |
+| Row | Limit | Worst over the corners | Where |
 |---|---|---|---|
-| DNL at the major carries of the current into VG, 30 mismatch samples at typical (core_static) | at most 0.8 LSB | 0.384 worst | extracted core |
-| Spread of link resistance between the 15 legs (core_wiring) | under 60 Ohm | 10.1 Ohm | drawn metal, worst-case sheet resistance |
-| Largest link resistance of a leg (core_wiring) | none | 75.1 Ohm | drawn metal |
-| Largest bus drop that a leg sees on VG or DUMP (core_wiring) | under 0.2 mV | 0.014 mV | drawn metal |
-| Wiring capacitance on VG (core_wiring) | none | 118 fF | extracted core |
-| DRC errors, KLayout deck | zero | 0 | layout |
-| LVS, Magic and netgen | match | 192 devices and 34 ports match | layout |
-| Area | none | 206.7 um by 398.5 um (82,368 um2) | layout |
+| Smallest step over the code sequence (`dac_function`) | at least 0.2 LSB | 0.781 LSB | fast |
+| Output noise, 100 Hz to 100 kHz, code 512 (`dac_noise`) | at most 60 uVrms | 45.9 uVrms | slow |
+| DNL at the major carries (`dac_static`) | at most 0.8 LSB | 0.343 LSB | worst of 30 samples |
+| Code-512 error (`dac_static`) | at most 30 mV | 6.70 mV | worst of 30 samples |
+| Span at 1.08 V (`dac_span`) | at least 0.68 V | 0.708 V | fast |
+| Output at code 0 and at code 1023, 1.08 V (`dac_span`) | 0.15 to 0.93 V | 0.189 V, 0.911 V | fast, slow |
+| Settling to 0.5 LSB, full-scale step (`dac_settling`) | at most 1.5 us | 1.01 us | slow_cold |
+| Phase margin of A and of B (`main_loop`, `buffer_loop`) | at least 55 deg | 62.6 deg, 80.8 deg | fast |
+| Bias start-up (`bias_startup`) | at most 5 us | 0.41 us | slow |
+| Supply power at code 512 (`dac_power`) | at most 600 uW | 326 uW | typical |
+| Model against transistors, noise at code 512 (`model`) | at most 1.5 dB | 0.100 dB | typical sample 1 |
+| Model draws with INL within 1 LSB (`model`, stretch) | at least 95 % | 100 % | both samples |
+| Decoder bench failures and unknown outputs (`logic_bench`) | 0 | 0 and 0 | RTL and routed netlist |
+| Routing violations, setup and hold slack (`logic_flow`) | 0, at least 0 ns | 0, 0.454 ns, 0.047 ns | slow and fast Liberty |
+| DNL at the major carries of the core alone (`core_static`) | at most 0.8 LSB | 0.384 LSB | worst of 30 samples |
+| DRC and LVS of the core | clean, match | 0 errors, 192 devices and 34 ports | layout |
+| Output noise stretch goal (`dac_noise`) | at most 40 uVrms | 45.9 uVrms, missed | slow |
 
-The divider's share of the output noise is 15.6 uVrms at typical and 18.7 at slow, the largest single share after the two opamps (22.9 and 22.5 uVrms each at typical). Settling is slowest at slow_cold, where the rising step takes 1.01 us. The decoder RTL and the model are not built yet, so their rows stand in `signoff/pending`.
+The model (doc/model.md) agrees with the transistors' noise within 0.1 dB, and its nominal ramp lies within 0.07 mV of the full 1024-code ramp on transistors at typical (doc/ramp.md). The decoder is routed by the stock OpenROAD flow and simulated as SPICE of kit cells in every whole-DAC bench (doc/logic.md).
 
-Every block's shortest benches were also run once outside CI at four crossings of process, supply, temperature and passives (fast transistors at 1.08 V and 125 C, slow at 1.32 V and -40 C, and each process with the other's passives). Every row was met there, on the schematic; `doc/crossings.md` has the table.
+Every block's shortest benches were also run once outside CI at four crossings of process, supply, temperature and passives (fast transistors at 1.08 V and 125 C, slow at 1.32 V and -40 C, and each process with the other's passives), on the schematic before the core was drawn. Every row was met there; `doc/crossings.md` has the table.
 
 ## Layout
 
@@ -90,18 +77,22 @@ The extraction is capacitance only, so the script computes each leg's link resis
 | EN | input | CMOS levels | high enables; low turns the bias and both opamps off, opens every switch and pulls OUT to VSS |
 | OUT | output | 0.19 to 0.90 V | drives 20 pF in parallel with 50 kOhm to VSS |
 
-The subcircuit is `.subckt twigdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 en ref out vdd vss` in `spice/twigdac.spice`. With EN low the divider stays on REF and draws about 22 uA from the reference; the supply draws only the leakage of the off devices. Block simulations put it at a few nA at 27 C and up to about 170 nA for each opamp at 125 C (doc/notes/bias-powerdown-leakage.md); the whole DAC has not been run in power-down at every corner.
+The subcircuit is `.subckt twigdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 en ref out vdd vss` in `spice/twigdac.spice`. With EN low the divider stays on REF and draws about 22 uA from the reference, and the supply draws only the leakage of the off devices: 20 nA at typical, 394 nA at slow (125 C) and 1.3 nA at slow_cold (`dac_powerdown`).
 
 ## Using it
 
-The tools are those of this machine's chip image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, KLayout's Python module (`$PYTHON_EXE`), Magic and netgen, and `signoff`, the sign-off command that runs DRC, LVS and extraction of the drawn core and the benches over corners and mismatch, and holds every figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`.
+The tools are those of this machine's chip image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy (and matplotlib for the datasheet's plots), KLayout's Python module (`$PYTHON_EXE`), Magic and netgen, Icarus Verilog, Yosys and the stock OpenROAD flow under `$FLOW_HOME`, and `signoff`, the sign-off command that runs DRC, LVS and extraction of the drawn core and the benches over corners and mismatch, and holds every figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make setup test` | checks the tools, installs the Python packages, then runs the tests of the measurement code and of the generated bench files |
+| `make setup test` | checks the tools, installs the Python packages, then runs the tests of the measurement code, the model, the logic scripts and the generated files |
 | `make layout` | draws the core into `build/core.gds` (not committed) and renders `doc/core_layout.png` |
-| `make typical` | draws the core, then simulates the whole DAC at the typical corner with every bench of a specification row and prints the figures (about 6 minutes on 8 cores, set by `dac_function`) |
-| `make signoff` | draws the core, then runs `signoff run` on `signoff/core.toml` and `signoff/twigdac.toml`: all corners, 30 mismatch samples and the planted faults, which is what CI does after `make test` |
+| `make typical` | draws the core, then simulates the whole DAC at the typical corner with every bench of a specification row and prints the figures |
+| `make signoff` | draws the core, then runs `signoff run` on `signoff/core.toml` and `signoff/twigdac.toml`: all corners, 30 mismatch samples, the model, the logic bench and flow, and the planted faults, which is what CI does after `make test` |
+| `make decoder` | runs the stock OpenROAD flow on `rtl/decoder.sv` and regenerates the committed `flow/decoder_routed.v` and `spice/decoder.spice` |
+| `make ramp` | solves all 1024 codes of the whole DAC at typical and compares them with the model's ramp, outside CI (doc/ramp.md, about 75 CPU-minutes) |
+| `make skew` | simulates the drivers alone through the 511 to 512 carry at typical and slow (doc/logic.md) |
+| `make plots` | draws the datasheet's plots from the last sign-off run (and the last `make ramp`) |
 | `make crossings` | runs each block's shortest benches at the four crossings of `doc/crossings.md`, outside CI (about 20 minutes on 3 cores) |
 
 `signoff sim signoff/twigdac.toml BENCH --corner NAME` runs one bench at one corner while designing. The whole-DAC benches simulate the extracted core, so `make layout` must have run first.
@@ -112,38 +103,33 @@ The estimated wire loads in `spice/twigdac.spice` (VG, VP, OUT, REF and VCMF) an
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a file: `opamp`, `core`, `drivers`, `bias`, `cmdiv`, and the top cell `twigdac`, which only wires them |
+| `spice/` | one subcircuit a file: `opamp`, `core`, `drivers`, `bias`, `cmdiv`, the generated `decoder`, and the top cell `twigdac`, which only wires them |
+| `rtl/` | `decoder.sv`, the switch decoder in SystemVerilog |
+| `flow/` | the stock OpenROAD flow's configuration and SDC for the decoder, the script that runs and times it, the committed routed netlist and the generator that turns it into SPICE (doc/logic.md) |
 | `layout/` | `core.py`, the klayout.db script that draws the core and reports its wire resistance |
-| `benches/` | plain ngspice decks, one a bench, with the shared fixture (pin inverters, reference, load) and two generated files with their generators |
-| `measure/` | the measurements that ngspice's own `meas` can't make (steps and DNL, settling, loop gain by double injection, noise shares, wake-up), run as the benches' post-processing |
-| `signoff/` | the configurations of the whole DAC (`twigdac.toml`, kind models, with the core extracted) and of the drawn core (`core.toml`, kind analog), the locked copies of the specification's limits, the list of open items, and the crossing corners in `crossings/` |
-| `tests/` | pytest tests of `measure/` and of the generated bench files; `tests/faults/` holds the planted faults, one in the divider's schematic and one in the layout script |
-| `doc/` | the design review, the crossing runs, the picture of the core and a note on each design failure met so far |
+| `model/` | the Python model of the static errors and noise, and its command bench (doc/model.md) |
+| `benches/` | plain ngspice decks, one a bench, with the shared fixture (pin inverters, reference, load), two generated files with their generators, and the decoder's Icarus testbench with its runner |
+| `measure/` | the measurements that ngspice's own `meas` can't make (steps and DNL, settling, loop gain by double injection, noise shares, wake-up, the full ramp), run as the benches' post-processing |
+| `signoff/` | the configurations of the whole DAC (`twigdac.toml`, kind models, with the core extracted) and of the drawn core (`core.toml`, kind analog), the locked copies of the specification's limits, the list of open items, the crossing corners in `crossings/` and the benches run outside CI in `extra/` |
+| `tests/` | pytest tests of `measure/`, `model/`, the logic scripts and the generated files; `tests/faults/` holds the planted faults |
+| `doc/` | the datasheet with its plots and their script, the design review, the model, the decoder, the full ramp, the crossing runs, the picture of the core and a note on each design failure met so far |
 
 The planted faults and what catches them:
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | The divider's lower string drawn with 12 units instead of 13 | `tests/faults/cmdiv_short_string.patch` | row `output_low` (code 0 at 0.125 V at typical) |
+| One of the five parallel units of R_F left out of the drawn core | `tests/faults/rf_unit_left_out.patch` | row `output_high` (code 1023 above 0.93 V); the model reads R_F as 25.0 kOhm |
 | Leg u3's drain bar drawn 10 um too long, onto the switch pair of u5 | `tests/faults/u3_drain_bar_short.patch` | LVS of the core |
+| The thermometer decoded with > instead of >=, so every unary leg switches one step late | `tests/faults/logic_thermometer_late.patch` | row `logic_bench` |
 
 ## Open items
 
-`signoff/pending` lists what is not built yet: the Python model of static errors and noise, the decoder RTL with its bench and flow, and the two planted faults that come with them.
+`signoff/pending` is empty: every row, cell and planted fault of the specification is built, and every row with a limit is met. The noise stretch goal of 40 uVrms is missed at slow (45.9 uVrms), where the divider's source resistance is the largest share after the two opamps. Noticed and left as they are:
 
-The last CI run, `.ci/run` in a clean clone of this tree with an empty HOME, passed in 13.2 minutes on 8 cores and took 94 CPU-minutes in all, set-up and tests included. `signoff/core.toml` ended in SIGNOFF PASS, and `signoff/twigdac.toml` in SIGNOFF OPEN with only the rows of the model and the logic open. Its figures equal those of the tables above. The time of each bench comes from its run folders in that run (one ngspice thread a run, so close to its CPU time):
+- The decoder routed by the stock flow spreads the switch edges at the 511 to 512 carry by up to 245 ps at slow, four times the hand-written decoder of the first cut (doc/logic.md). No row measures the glitch.
+- The code-512 error without mismatch is +2.42 mV at typical, above the plan's 2 mV budget for the systematic part (doc/ramp.md).
+- The crossing runs of `doc/crossings.md` were made on the schematic before the core was drawn and the decoder routed.
+- `benches/opamp_noise.sp` and the model's nominal deck write R_F and R_INJ out by hand rather than from the core.
+- The plan's core table counts 162 ladder units; the ladder has 148, and 162 includes R_F and R_INJ.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| dac_static | 30 samples | 22.0 |
-| dac_function | 4 corners | 20.8 |
-| bias_startup | 4 corners | 15.6 |
-| dac_settling | 4 corners | 12.3 |
-| dac_wakeup | 4 corners | 9.1 |
-| dac_noise | 4 corners | 5.9 |
-| core_static | 30 samples | 3.0 |
-| buffer_loop | 4 corners | 2.1 |
-| main_loop, dac_span, dac_power, opamp_noise, cmdiv_ac, core_wiring | 21 | 3.2 |
-| planted faults (dac_span at 4 corners, the faulty core's checks) | 2 | about 1 |
-
-The extracted core doubled the cost of the transient benches against the schematic (`dac_wakeup` 9.1 against 4.7 CPU-minutes), because every rppd body becomes a net of its own (doc/notes/extracted-resistor-bodies.md). A smaller machine with 2 cores would need about 50 minutes. The aim is under 100 CPU-minutes, so the model and the logic flow have about 6 CPU-minutes left unless other benches get cheaper.

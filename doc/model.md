@@ -82,32 +82,34 @@ Every line is `name = number`. A failed ngspice run, an operating point that fel
 
 ## Results
 
-One run of bench `model` at each corner and two mismatch samples at typical, with `signoff sim` on the configuration with the model bench added (run folders `build/sim/model_<corner>` and `build/sim/model_samples`). The transistor figures are the whole DAC's `.noise` in the same run, with the core extracted from its layout. All other figures are the model's.
+One run of bench `model` at each corner and at two mismatch samples of typical, from the CI run of `signoff run signoff/twigdac.toml`. The transistor figures are the whole DAC's `.noise` in the same run, with the core extracted from its layout. All other figures are the model's.
 
 | Figure | typical | slow | fast | slow_cold | sample 1 | sample 2 |
 |---|---|---|---|---|---|---|
-| Noise, model (uVrms) | 38.11 | 46.25 | 31.57 | 35.45 | 38.14 | 37.92 |
-| Noise, transistors (uVrms) | 38.03 | 45.85 | 31.57 | 35.40 | 37.93 | 38.16 |
-| noise_error_db (limit 1.5) | 0.020 | 0.075 | 0.001 | 0.012 | 0.047 | 0.056 |
-| Opamps, model / transistors | 32.25 / 32.07 | 39.10 / 38.66 | 26.63 / 26.51 | 30.14 / 29.98 | 32.29 / 31.93 | 31.99 / 32.20 |
-| Divider, model / transistors | 15.51 / 15.57 | 18.84 / 18.70 | 12.96 / 13.08 | 14.25 / 14.34 | 15.51 / 15.61 | 15.56 / 15.60 |
-| Resistors, model / transistors | 13.12 / 13.19 | 15.99 / 16.01 | 10.92 / 11.05 | 12.06 / 12.16 | 13.10 / 13.21 | 13.12 / 13.22 |
-| Rest, transistors | 1.06 | 1.52 | 0.86 | 1.13 | 1.08 | 1.08 |
-| Noise at code 0, model | 43.04 | 52.24 | 35.63 | 40.05 | 43.07 | 42.81 |
-| inl_yield_pct (limit 95) | 100 | 100 | 100 | 100 | 100 | 100 |
-| INL worst / p95 (LSB) | 0.574 / 0.372 | 0.609 / 0.394 | 0.553 / 0.359 | 0.614 / 0.394 | 0.574 / 0.372 | 0.547 / 0.350 |
-| DNL worst / p95 (LSB) | 0.477 / 0.336 | 0.480 / 0.335 | 0.471 / 0.334 | 0.482 / 0.337 | 0.477 / 0.336 | 0.437 / 0.299 |
-| Unit (kOhm), sigma (%) | 20.00, 0.214 | 22.44, 0.215 | 17.84, 0.214 | 21.79, 0.214 | 19.96, 0.214 | 20.03, 0.188 |
-| Divider unit (Ohm), sigma (%) | 886.6, 0.465 | 987.7, 0.469 | 796.3, 0.462 | 965.0, 0.466 | 886.8, 0.465 | 892.8, 0.433 |
-| Offset A, B, sigma (mV) | 0.18, 0.58, 0.20 | 0.33, 0.97, 0.19 | 0.10, 0.41, 0.20 | 0.31, 0.70, 0.21 | 0.18, 0.58, 0.20 | 0.24, 0.76, 0.23 |
-| Opamp input noise A, B (nV/rtHz) | 16.89, 16.90 | 20.45, 20.53 | 13.94, 13.94 | 15.79, 15.80 | 17.02, 16.80 | 16.79, 16.72 |
-| Switch (Ohm) | 50.3 | 88.8 | 34.9 | 87.6 | 50.3 | 50.1 |
-| R_F, R_INJ (kOhm) | 24.00, 9.231 | 26.92, 10.36 | 21.41, 8.234 | 26.15, 10.06 | 23.95, 9.212 | 24.03, 9.243 |
-| Nominal code 0, code 1023 (V) | 0.1897, 0.9051 | 0.1935, 0.9126 | 0.1872, 0.8982 | 0.1919, 0.9103 | 0.1897, 0.9051 | 0.1909, 0.9062 |
+| Noise, model (uVrms) | 37.90 | 45.87 | 31.42 | 35.25 | 37.90 | 37.90 |
+| Noise, transistors (uVrms) | 38.03 | 45.85 | 31.57 | 35.40 | 38.34 | 37.54 |
+| noise_error_db (limit 1.5) | 0.028 | 0.004 | 0.041 | 0.037 | 0.100 | 0.082 |
+| Opamps, model / transistors | 32.07 / 32.07 | 38.78 / 38.66 | 26.51 / 26.51 | 29.97 / 29.98 | 32.07 / 32.45 | 32.07 / 31.49 |
+| Divider, model / transistors | 15.42 / 15.57 | 18.68 / 18.70 | 12.90 / 13.08 | 14.17 / 14.34 | 15.42 / 15.56 | 15.42 / 15.58 |
+| Resistors, model / transistors | 13.04 / 13.19 | 15.87 / 16.01 | 10.87 / 11.05 | 11.99 / 12.16 | 13.04 / 13.16 | 13.04 / 13.20 |
+| Rest, transistors | 1.06 | 1.52 | 0.86 | 1.13 | 1.09 | 1.02 |
+| Noise at code 0, model | 42.77 | 51.77 | 35.45 | 39.80 | 42.77 | 42.77 |
+| inl_yield_pct (stretch, at least 95) | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| INL worst / p95 (LSB) | 0.775 / 0.624 | 0.889 / 0.729 | 0.726 / 0.567 | 0.792 / 0.634 | 0.775 / 0.624 | 0.747 / 0.592 |
+| DNL worst / p95 (LSB) | 0.503 / 0.353 | 0.523 / 0.361 | 0.497 / 0.348 | 0.507 / 0.353 | 0.503 / 0.353 | 0.462 / 0.312 |
+| Unit (kOhm), sigma (%) | 20.00, 0.214 | 22.44, 0.215 | 17.84, 0.214 | 21.79, 0.214 | 20.00, 0.214 | 20.00, 0.188 |
+| Divider unit (Ohm), sigma (%) | 886.6, 0.465 | 987.7, 0.469 | 796.3, 0.462 | 965.0, 0.466 | 886.6, 0.465 | 886.6, 0.433 |
+| A and B at code 512, offset sigma (mV) | 0.10, 0.66, 0.20 | 0.20, 1.03, 0.19 | 0.05, 0.51, 0.20 | 0.21, 0.77, 0.21 | 0.10, 0.66, 0.20 | 0.10, 0.66, 0.23 |
+| S_A (mV/V), R_B (Ohm) | -1.27, 8.9 | -1.87, 17.1 | -1.05, 7.1 | -1.30, 8.2 | -1.27, 8.9 | -1.27, 8.9 |
+| Opamp input noise A, B (nV/rtHz) | 16.89, 16.90 | 20.45, 20.53 | 13.94, 13.94 | 15.79, 15.80 | 16.89, 16.90 | 16.89, 16.90 |
+| Switch (Ohm) | 50.3 | 88.8 | 34.9 | 87.6 | 50.3 | 50.3 |
+| R_F, R_INJ (kOhm) | 24.00, 9.231 | 26.92, 10.355 | 21.41, 8.234 | 26.14, 10.056 | 24.00, 9.231 | 24.00, 9.231 |
+| Nominal code 0, code 1023 (V) | 0.1913, 0.9040 | 0.1954, 0.9108 | 0.1886, 0.8974 | 0.1935, 0.9089 | 0.1913, 0.9040 | 0.1913, 0.9040 |
+| CPU seconds | 42 | 37 | 37 | 51 | 38 | 42 |
 
-The corner runs and sample 1 share seed 1, so their unit and offset spreads are the same draws. In the samples the header names the mismatch sections for every deck, so the nominal unit, the opamp noise and the whole DAC are each one draw.
+The corner runs and sample 1 share seed 1, so their unit and offset spreads are the same draws. In the samples the whole DAC is one mismatch draw, while `nominal.sp` runs on the nominal sections, so the nominal inputs equal those of typical.
 
-The model lands within 0.1 dB of the transistors at every corner, and each group within 1.2 %.
+The model lands within 0.1 dB of the transistors at every corner and sample, and each group within 2 % at the corners. Over the 1000 draws the worst INL stays under 0.9 LSB at every corner, so every draw meets 1 LSB. The full ramp on transistors and its comparison with the model's nominal ramp are in doc/ramp.md.
 
 ## Planted fault
 
@@ -120,8 +122,8 @@ The model lands within 0.1 dB of the transistors at every corner, and each group
 | fast | 0.924 V, met |
 | slow_cold | 0.936 V, missed |
 
-The model on the same copy at typical read R_F as 25.00 kOhm (24.00 on the clean core) and put its nominal code 1023 at 0.932 V (0.905 V on the clean core), while R_INJ stayed at 9.231 kOhm.
+The model on the same copy at typical read R_F as 25.00 kOhm (24.00 on the clean core) and put its nominal code 1023 27 mV higher, while R_INJ stayed at 9.231 kOhm. These runs were made before the model took the opamps' errors as lines, which moves code 1023 by about 1 mV and leaves R_F as it is.
 
 ## Run time
 
-A run of the bench took 68 to 88 CPU-seconds on one thread. Most of that goes to grouping the 12,800 per-generator noise totals in `measure/noise.py`, which took 74 s when timed alone on the typical run's file (doc/notes/model-noise-share-time.md). At typical the three ngspice runs took 6.0 s (`spread.sp`), 1.7 s (`nominal.sp`) and 9.6 s (the whole DAC), and the model with its readings about 5 s.
+A run of the bench took 37 to 51 CPU-seconds on one thread in the CI run. At typical the whole DAC's `.noise` takes about 10 s, `spread.sp` 6 s and `nominal.sp`, with its five opamps in feedback and buffer, about 15 s, and the model with its readings about 5 s. Grouping the per-generator noise totals took 74 s on its own until `measure/noise.py` searched them by sorting (doc/notes/model-noise-share-time.md).
