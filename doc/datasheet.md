@@ -47,7 +47,7 @@ Each switch pair is driven by a cross-coupled gate pair, so a switch turns off o
 | REF | input | 0.9 V through 1 kOhm | reference; loaded by 20 kOhm of ladder to V_CM and 39 kOhm of divider |
 | D9 to D0 | input | CMOS levels | code, D9 the MSB; static between updates |
 | EN | input | CMOS levels | high enables; low powers the DAC down |
-| OUT | output | 0.19 to 0.90 V | drives up to 20 pF in parallel with 50 kOhm to VSS |
+| OUT | output | 0.19 to 0.90 V | drives 20 pF in parallel with 50 kOhm to VSS |
 
 The subcircuit is `.subckt twigdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 en ref out vdd vss` in `spice/twigdac.spice`.
 
@@ -151,7 +151,7 @@ The density falls with flicker noise up to a few kHz and is flat above. At code 
 
 ![Full-scale steps at the four corners](settling.png)
 
-The full-scale steps are the waveforms of `dac_settling`, with a 20 pF and 50 kOhm load. The rising step slews and rings once at slow_cold and settles to 0.5 LSB in 1.01 us there. At the 511 to 512 carry the switch edges spread by about 0.2 ns (see Decoder), which puts a glitch of about 0.3 LSB on OUT that decays within the settling time. No row measures the glitch's area.
+The full-scale steps are the waveforms of `dac_settling`, with a 20 pF and 50 kOhm load. The rising step slews and rings once at slow_cold and settles to 0.5 LSB in 1.01 us there. At the 511 to 512 carry the switch edges spread by up to 0.25 ns at slow (see Decoder). The plan estimates about 0.3 LSB of glitch on OUT for 0.2 ns of skew, decaying within the settling time, and no run measured the glitch itself.
 
 After a 1 us supply ramp, or after EN rises on a powered supply, OUT reaches 0.5 LSB of its final value within 1.21 us at every corner (`dac_wakeup`). The bias start-up inside that is 0.41 us at worst.
 
@@ -175,13 +175,13 @@ The slack and skew come from the routed netlist with its extracted wiring in `lo
 
 ![The drawn core](core_layout.png)
 
-The core (ladder, switches, R_F, R_INJ and C_F) is a common-centroid array of rppd units drawn by `layout/core.py` from the kit's PCells. It measures 206.7 um by 398.5 um (82,368 um2), passes the kit's KLayout DRC deck with no error, and matches its schematic in LVS (192 devices, 34 ports). Its ports are labelled on metal in the top cell with the schematic's names, and VG and DUMP are Metal4 buses tapped at their centres. The spread of link resistance between the 15 legs is 10.1 Ohm and the largest drop a leg sees on the buses is 0.014 mV, both from the drawn metal at the kit's worst-case sheet resistance, because the extraction is capacitance only. The opamps, bias, divider and drivers are not drawn yet: they are simulated from their schematics with junction areas and estimated wire loads.
+The core (ladder, switches, R_F, R_INJ and C_F) is a common-centroid array of rppd units drawn by `layout/core.py` from the kit's PCells. It measures 206.7 um by 398.5 um (82,368 um2), passes the kit's KLayout DRC deck with no error, and matches its schematic in LVS (192 devices, 34 ports). Its ports are labelled on metal in the top cell with the schematic's names, and VG and DUMP are Metal4 buses tapped at their centres. The spread of link resistance between the 15 legs is 10.1 Ohm and the largest drop a leg sees on the buses is 0.014 mV, both from the drawn metal at the kit's worst-case sheet resistance, because the extraction is capacitance only. The opamps, bias, divider, decoder and drivers are not drawn yet: they are simulated from their schematics with junction areas and estimated wire loads.
 
 ## Integration notes
 
 - REF must come through its 1 kOhm source, or a source of known resistance: the window follows the REF node, which sits at 0.848 V. The ladder's input resistance does not depend on the code, so the drop in the source is constant.
-- The output must stay loaded by no more than 20 pF. Opamp A's phase margin is 62.6 deg at fast with that load.
-- A code change should reach D[9:0] within a few hundred picoseconds on all pins. The decoder's own skew already costs about 0.3 LSB of glitch at the mid-scale carry.
+- Every figure holds for an output load of 20 pF in parallel with 50 kOhm, the only load simulated. Opamp A's phase margin is 62.6 deg at fast with it.
+- A code change should reach D[9:0] within a few hundred picoseconds on all pins, because the decoder's own skew already reaches 0.25 ns at the mid-scale carry.
 - Only the core is drawn. The opamps, bias, divider, decoder and drivers are simulated from their schematics, and the wiring between blocks is an estimate (40 fF on VG, 60 fF on VP, 30 fF on OUT, 60 fF on REF, 20 fF on VCMF, 20 fF on each switch-gate line). The extraction of the core is capacitance only, and `core_wiring` computes its wire resistance separately.
 - The code-512 error without mismatch is +2.42 mV at typical (doc/ramp.md), above the 2 mV budget of the plan and well inside the 30 mV row.
 - The noise stretch goal of 40 uVrms is missed at slow (45.9 uVrms). The divider's source resistance is the largest share after the opamps.

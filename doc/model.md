@@ -105,7 +105,7 @@ One run of bench `model` at each corner and at two mismatch samples of typical, 
 | Switch (Ohm) | 50.3 | 88.8 | 34.9 | 87.6 | 50.3 | 50.3 |
 | R_F, R_INJ (kOhm) | 24.00, 9.231 | 26.92, 10.355 | 21.41, 8.234 | 26.14, 10.056 | 24.00, 9.231 | 24.00, 9.231 |
 | Nominal code 0, code 1023 (V) | 0.1913, 0.9040 | 0.1954, 0.9108 | 0.1886, 0.8974 | 0.1935, 0.9089 | 0.1913, 0.9040 | 0.1913, 0.9040 |
-| CPU seconds | 42 | 37 | 37 | 51 | 38 | 42 |
+| CPU seconds | 42 | 35 | 37 | 48 | 40 | 41 |
 
 The corner runs and sample 1 share seed 1, so their unit and offset spreads are the same draws. In the samples the whole DAC is one mismatch draw, while `nominal.sp` runs on the nominal sections, so the nominal inputs equal those of typical.
 
@@ -126,4 +126,4 @@ The model on the same copy at typical read R_F as 25.00 kOhm (24.00 on the clean
 
 ## Run time
 
-A run of the bench took 37 to 51 CPU-seconds on one thread in the CI run. At typical the whole DAC's `.noise` takes about 10 s, `spread.sp` 6 s and `nominal.sp`, with its five opamps in feedback and buffer, about 15 s, and the model with its readings about 5 s. Grouping the per-generator noise totals took 74 s on its own until `measure/noise.py` searched them by sorting (doc/notes/model-noise-share-time.md).
+A run of the bench took 35 to 48 CPU-seconds on one thread in the CI run. At typical the whole DAC's `.noise` takes about 10 s, `spread.sp` 6 s and `nominal.sp`, with its five opamps in feedback and buffer, about 15 s, and the model with its readings about 5 s. Grouping the per-generator noise totals took 74 s on its own until `measure/noise.py` searched them by sorting (doc/notes/model-noise-share-time.md).
