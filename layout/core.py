@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+import tempfile
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,7 +14,14 @@ ROOT = Path(__file__).resolve().parent.parent
 TECH = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech"
 sys.path[:0] = [str(TECH / "klayout/python"), str(TECH / "klayout/python/pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+# The kit's PyCell library writes each preprocessed module to a fixed name in the temporary folder
+# and deletes it once loaded, so runs in parallel delete each other's files. Each run loads it from
+# a folder of its own.
+with tempfile.TemporaryDirectory(prefix="twigdac-pycell-") as private:
+    tempfile.tempdir = private
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+    tempfile.tempdir = None
 
 LAYER = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19, "Via2": 29, "Metal3": 30,
          "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126}
