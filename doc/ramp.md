@@ -25,4 +25,4 @@ The ramp bows below its end-point line, by −0.24 LSB at mid-scale. Its cause i
 
 The code-512 error of +2.42 mV is above the 2 mV systematic budget of the plan, and well inside the 30 mV row, which `dac_static` holds over 30 mismatch samples.
 
-These figures come from one run of `make ramp`, made while the decoder's routed netlist still had buffers on its ports (doc/notes/logic-port-buffers.md). The decoder only sets logic levels, so the operating points do not depend on its netlist: `dac_static` without mismatch on the present decoder gave the same outputs at its 16 codes within 1.3 uV. Without mismatch every run of the same sources gives the same figures.
+These figures come from `make ramp` on the present decoder netlist (`flow/decoder_routed.v`, routed without port buffers), which printed every figure above as the earlier run on the port-buffered decoder had, to the last digit printed. The decoder only sets logic levels, so the operating points do not depend on its netlist. Without mismatch every run of the same sources gives the same figures.
