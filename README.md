@@ -133,22 +133,22 @@ The planted faults and what catches them:
 - `benches/opamp_noise.sp` and the model's nominal deck write R_F and R_INJ out by hand rather than from the core.
 - The plan's core table counts 162 ladder units; the ladder has 148, and 162 includes R_F and R_INJ.
 
-The last CI run, `.ci/run` in a clean clone of these sources with an empty HOME, passed in 13.2 minutes on 8 cores and took 95 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). Both `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS, and all four planted faults were caught. Its figures equal those of the tables above and of the datasheet. The time of each bench comes from its run folders in that run (one ngspice thread a run, so close to its CPU time; the flow uses up to three threads):
+The last CI run, `.ci/run` in a clean clone of these sources with an empty HOME, passed in 8.6 minutes on 8 cores and took 60 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). Both `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS, and all four planted faults were caught. Its figures equal those of the tables above and of the datasheet. The time of each bench comes from its run folders in that run (one ngspice thread a run, so close to its CPU time; the flow uses up to three threads):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| dac_static | 30 samples | 32.6 |
-| dac_function | 4 corners | 22.7 |
-| bias_startup | 4 corners | 7.0 |
-| dac_settling | 4 corners | 6.1 |
-| dac_wakeup | 4 corners | 5.0 |
-| model | 4 corners, 2 samples | 4.1 |
-| buffer_loop | 4 corners | 2.9 |
-| dac_noise | 4 corners | 2.8 |
-| core_static | 30 samples | 2.8 |
-| main_loop | 4 corners | 1.8 |
-| logic_flow | once | 1.7 |
-| dac_span, dac_power, dac_powerdown, opamp_noise, cmdiv_ac, core_wiring, logic_bench | 22 | 2.6 |
-| planted faults | 4 | about 1 |
+| dac_static | 30 samples | 20.3 |
+| dac_function | 4 corners | 14.8 |
+| bias_startup | 4 corners | 4.3 |
+| dac_settling | 4 corners | 3.8 |
+| dac_wakeup | 4 corners | 3.1 |
+| model | 4 corners, 2 samples | 2.4 |
+| dac_noise | 4 corners | 2.3 |
+| core_static | 30 samples | 2.3 |
+| buffer_loop | 4 corners | 1.9 |
+| main_loop | 4 corners | 1.1 |
+| logic_flow | once | 1.0 |
+| dac_span, dac_power, dac_powerdown, opamp_noise, cmdiv_ac, core_wiring, logic_bench | 22 | 1.6 |
+| planted faults | 4 | under 1 |
 
-The routed decoder and the extracted core make `dac_static` and `dac_function` the costliest benches. A smaller machine with 2 cores would need about 50 minutes.
+The routed decoder and the extracted core make `dac_static` and `dac_function` the costliest benches. The clean-clone run of 4163ca9, with the same benches and the same figures, took 13.2 minutes and 95 CPU-minutes on this machine, so the budget is best taken from the larger figure: a smaller machine with 2 cores would need about 50 minutes.
