@@ -18,10 +18,13 @@ import klayout.db as db  # noqa: E402
 # The kit's PyCell library writes each preprocessed module to a fixed name in the temporary folder
 # and deletes it once loaded, so runs in parallel delete each other's files. Each run loads it from
 # a folder of its own.
+shared_temporary = tempfile.tempdir
 with tempfile.TemporaryDirectory(prefix="twigdac-pycell-") as private:
     tempfile.tempdir = private
-    import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
-    tempfile.tempdir = None
+    try:
+        import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+    finally:
+        tempfile.tempdir = shared_temporary
 
 LAYER = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19, "Via2": 29, "Metal3": 30,
          "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126}
