@@ -133,7 +133,7 @@ The planted faults and what catches them:
 - `benches/opamp_noise.sp` and the model's nominal deck write R_F and R_INJ out by hand rather than from the core.
 - The plan's core table counts 162 ladder units; the ladder has 148, and 162 includes R_F and R_INJ.
 
-The last CI run, `.ci/run` in a clean clone of these sources with an empty HOME, passed in 8.6 minutes on 8 cores and took 60 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). Both `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS, and all four planted faults were caught. Its figures equal those of the tables above and of the datasheet. The time of each bench comes from its run folders in that run (one ngspice thread a run, so close to its CPU time; the flow uses up to three threads):
+A CI run of 36a7a81, `.ci/run` in a clean clone with an empty HOME, passed in 8.6 minutes on 8 cores and took 60 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). Both `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS, and all four planted faults were caught. Its figures equal those of the tables above and of the datasheet. The time of each bench comes from its run folders in that run (one ngspice thread a run, so close to its CPU time; the flow uses up to three threads):
 
 | Bench | Runs | Minutes |
 |---|---|---|
@@ -151,4 +151,4 @@ The last CI run, `.ci/run` in a clean clone of these sources with an empty HOME,
 | dac_span, dac_power, dac_powerdown, opamp_noise, cmdiv_ac, core_wiring, logic_bench | 22 | 1.6 |
 | planted faults | 4 | under 1 |
 
-The routed decoder and the extracted core make `dac_static` and `dac_function` the costliest benches. The clean-clone run of 4163ca9, with the same benches and the same figures, took 13.2 minutes and 95 CPU-minutes on this machine, so the budget is best taken from the larger figure: a smaller machine with 2 cores would need about 50 minutes.
+The routed decoder and the extracted core make `dac_static` and `dac_function` the costliest benches. The clean-clone runs of d6968f7 and 4163ca9, with the same benches and the same figures, took 12.2 minutes and 86 CPU-minutes, and 13.2 minutes and 95 CPU-minutes, on this machine, so the budget is best taken from the larger figure: a smaller machine with 2 cores would need about 50 minutes.
