@@ -29,6 +29,8 @@ LIBERTY = {
 CORES = 3
 THERMOMETER = [f"{kind}_select[{index}]" for kind in ("dump", "sum") for index in range(7, 14)]
 BINARY = [f"{kind}_select[{index}]" for kind in ("dump", "sum") for index in range(7)]
+# Leg u4 is the one that changes sides with every binary leg at the 511 to 512 carry
+CARRY_UNARY = [f"{kind}_select[10]" for kind in ("dump", "sum")]
 
 
 class FlowError(Exception):
@@ -51,18 +53,19 @@ def route_violations(drc_report, route_metrics):
 
 
 def parse_timing(text):
-    """Slack and arrivals printed by timing.tcl, for both corners and every select."""
-    slack, arrival = {}, {}
+    """Slack, latest arrivals and earliest arrivals printed by timing.tcl, for both corners and every select."""
+    slack, arrival, earliest = {}, {}, {}
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("slack", "arrival"):
+        if not words or words[0] not in ("slack", "arrival", "earliest"):
             continue
         try:
             if words[0] == "slack" and len(words) == 6 and words[2] == "setup" and words[4] == "hold":
                 slack[words[1]] = (float(words[3]), float(words[5]))
                 continue
-            if words[0] == "arrival" and len(words) == 4:
-                arrival[(words[1], words[2])] = float(words[3])
+            if len(words) == 4:
+                table = arrival if words[0] == "arrival" else earliest
+                table[(words[1], words[2])] = float(words[3])
                 continue
         except ValueError:
             pass
@@ -70,10 +73,11 @@ def parse_timing(text):
     for corner in LIBERTY:
         if corner not in slack:
             raise FlowError(f"no slack at the {corner} corner")
-        missing = [port for port in THERMOMETER + BINARY if (corner, port) not in arrival]
-        if missing:
-            raise FlowError(f"no arrival at {corner} for " + ", ".join(missing))
-    return slack, arrival
+        for label, table in (("arrival", arrival), ("earliest arrival", earliest)):
+            missing = [port for port in THERMOMETER + BINARY if (corner, port) not in table]
+            if missing:
+                raise FlowError(f"no {label} at {corner} for " + ", ".join(missing))
+    return slack, arrival, earliest
 
 
 def skew(arrival, corner):
@@ -83,7 +87,18 @@ def skew(arrival, corner):
     return max(max(thermometer) - min(binary), max(binary) - min(thermometer))
 
 
-def figures(violations, slack, arrival):
+def carry_skew(arrival, earliest, corner):
+    """(late, early) at the 511 to 512 carry: u4's selects after the binary selects, and the binary selects after u4's.
+
+    Each is the latest arrival at one side less the earliest at the other, so a thermometer path that
+    is late shows in the first and a binary path that is late in the second.
+    """
+    late = max(arrival[(corner, port)] for port in CARRY_UNARY) - min(earliest[(corner, port)] for port in BINARY)
+    early = max(arrival[(corner, port)] for port in BINARY) - min(earliest[(corner, port)] for port in CARRY_UNARY)
+    return late, early
+
+
+def figures(violations, slack, arrival, earliest):
     result = {
         "route_violations": violations,
         "setup_slack_ns": min(setup for setup, _ in slack.values()),
@@ -91,6 +106,11 @@ def figures(violations, slack, arrival):
     }
     for corner in LIBERTY:
         result[f"skew_{corner}_ns"] = skew(arrival, corner)
+    for corner in LIBERTY:
+        late, early = carry_skew(arrival, earliest, corner)
+        result[f"carry_late_{corner}_ns"] = late
+        result[f"carry_early_{corner}_ns"] = early
+    result["carry_skew_ns"] = max(result[f"carry_{side}_{corner}_ns"] for side in ("late", "early") for corner in LIBERTY)
     return result
 
 
@@ -136,8 +156,8 @@ def run_flow(work):
         FAST_LIB=str(Path(flow_home, "platforms", PLATFORM, "lib", LIBERTY["fast"])),
     )
     timing_text = run(["openroad", "-exit", "-no_init", "-threads", "1", str(TIMING)], work / "timing.log", env=environment)
-    slack, arrival = parse_timing(timing_text)
-    return results / "6_final.v", figures(violations, slack, arrival), slack
+    slack, arrival, earliest = parse_timing(timing_text)
+    return results / "6_final.v", figures(violations, slack, arrival, earliest), slack
 
 
 def committed_text(routed):
@@ -169,15 +189,17 @@ def main(argv=None):
         print(f"run_flow: {error}", file=sys.stderr)
         return 1
 
-    for corner, (setup, hold) in slack.items():
-        print(f"{corner}: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    # A routed netlist that differs from the committed one voids every figure
     if changes:
         print(f"run_flow: the routed netlist differs from {COMMITTED.relative_to(ROOT)}:", file=sys.stderr)
         for change in changes:
             print(f"  {change}", file=sys.stderr)
         return 1
+
+    for corner, (setup, hold) in slack.items():
+        print(f"{corner}: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -20,22 +20,24 @@ foreach corner {slow fast} {
         [worst_slack -max -corner $corner] [worst_slack -min -corner $corner]]
 }
 
-# Latest arrival at each select from the code pins, either edge, derated, in ns
+# Latest and earliest arrival at each select from the code pins, either edge, derated, in ns
 foreach corner {slow fast} {
     foreach port [get_ports {dump_select[*] sum_select[*]}] {
-        set latest ""
-        foreach edge {rise fall} {
-            foreach path_end [find_timing_paths -from [get_ports {d[*]}] -${edge}_to $port -path_delay max -corner $corner] {
-                set arrival [expr {[$path_end data_arrival_time] * 1e9}]
-                if {$latest eq "" || $arrival > $latest} {
-                    set latest $arrival
+        foreach {label delay} {arrival max earliest min} {
+            set found ""
+            foreach edge {rise fall} {
+                foreach path_end [find_timing_paths -from [get_ports {d[*]}] -${edge}_to $port -path_delay $delay -corner $corner] {
+                    set time [expr {[$path_end data_arrival_time] * 1e9}]
+                    if {$found eq "" || ($delay eq "max" && $time > $found) || ($delay eq "min" && $time < $found)} {
+                        set found $time
+                    }
                 }
             }
+            if {$found eq ""} {
+                puts stderr "timing: no path from the code pins to [get_full_name $port] at $corner"
+                exit 1
+            }
+            puts [format "%s %s %s %.4f" $label $corner [get_full_name $port] $found]
         }
-        if {$latest eq ""} {
-            puts stderr "timing: no path from the code pins to [get_full_name $port] at $corner"
-            exit 1
-        }
-        puts [format "arrival %s %s %.4f" $corner [get_full_name $port] $latest]
     }
 }
