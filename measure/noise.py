@@ -56,3 +56,31 @@ def block_shares(text):
         block = BLOCKS.get(path[2], "bench") if len(path) > 2 and path[1] == "xdut" else "bench"
         power[block] = power.get(block, 0.0) + value
     return {block: math.sqrt(value) for block, value in power.items()}
+
+
+def group_shares(text, groups, top="xdut", outside="bench"):
+    """{group: integrated output noise in V} by instance of the top cell.
+
+    groups maps every instance of the top cell to its group. Generators outside the top
+    cell fall into the group outside. A generator under an instance that groups does not
+    name fails, and so does a group whose noise is zero, so that a renamed or added block
+    can never read as a group without noise.
+    """
+    if not groups:
+        raise MeasureError("no instance groups given")
+    groups = {instance.lower(): group for instance, group in groups.items()}
+    _, generators = generator_totals(text)
+    power = {}
+    for name, value in generators.items():
+        path = name.split(".")
+        if len(path) > 2 and path[1] == top.lower():
+            if path[2] not in groups:
+                raise MeasureError(f"noise from {top}.{path[2]}, an instance of no group")
+            group = groups[path[2]]
+        else:
+            group = outside
+        power[group] = power.get(group, 0.0) + value
+    for group in sorted(set(groups.values())):
+        if not power.get(group, 0.0) > 0:
+            raise MeasureError(f"group {group} has no noise")
+    return {group: math.sqrt(value) for group, value in power.items()}

@@ -35,9 +35,15 @@ def most_common_size(devices, cell):
     return Counter(netlist.sizes([device])[0] for device in devices).most_common(1)[0][0]
 
 
-def part(devices, first, second, size, ohms, sigma):
+def network(devices, first, second):
     try:
-        network = netlist.Network(devices, first, second)
+        return netlist.Network(devices, first, second)
+    except netlist.NetlistError as error:
+        raise BlockError(str(error)) from None
+
+
+def part(network, size, ohms, sigma):
+    try:
         values = network.ohms({size: ohms})
     except netlist.NetlistError as error:
         raise BlockError(str(error)) from None
@@ -49,42 +55,53 @@ def simulate(env):
     cells_text = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
     core_devices, divider_devices, core_lines = blocks.netlist_cells(cells_text)
     sizes = {"core": most_common_size(core_devices, "core"), "divider": most_common_size(divider_devices, "cmdiv")}
+    networks = {"feedback": network(core_devices, "vg", "out"), "injection": network(core_devices, "vg", "vss"),
+                "divider_top": network(divider_devices, "ref", "vcmf"),
+                "divider_bottom": network(divider_devices, "vcmf", "vss")}
+    cell, groups = blocks.top_cell(cells_text)
 
-    # Block simulations, then the whole DAC
+    # The whole DAC first, because its currents set the block decks' operating points
+    noise_log = blocks.run(folder, "dac_noise", blocks.dac_noise_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cell))
+    loads = blocks.currents(noise_log)
+    transistors, transistor_groups = blocks.dac_noise(noise_log, folder, groups)
+
+    # Block simulations
     header_text = Path(env["SIGNOFF_HEADER"]).read_text()
     header = folder / "header_mismatch.spice"
     header.write_text(blocks.mismatch_header(header_text))
     nominal_header = folder / "header_nominal.spice"
     nominal_header.write_text(blocks.nominal_header(header_text))
-    spread_log = blocks.run(folder, "spread", blocks.spread_deck(header, env["SIGNOFF_NETLIST"], sizes))
+    feedback = {level: blocks.network_lines(core_lines, [networks["feedback"], networks["injection"]],
+                                            {"vg": f"vg_{level}", "out": f"out_{level}", "vss": "0"}, level)
+                for level in ("low", "high")}
+    spread_log = blocks.run(folder, "spread", blocks.spread_deck(header, env["SIGNOFF_NETLIST"], sizes, loads))
     nominal_log = blocks.run(folder, "nominal", blocks.nominal_deck(nominal_header, env["SIGNOFF_NETLIST"], sizes,
-                                                                      blocks.switch_lines(core_lines)))
-    noise_log = blocks.run(folder, "dac_noise", blocks.dac_noise_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+                                                                      blocks.switch_lines(core_lines), feedback, loads))
 
     # Readings
     spread, offsets_a, offsets_b = blocks.spreads(spread_log, sizes)
     _, _, offset_sigma = blocks.offset_spread(offsets_a, offsets_b)
     units, switch_ohm, noise_a, noise_b = blocks.nominal(nominal_log, sizes)
-    offset_a, slope_a, offset_b, resistance_b = blocks.opamp_errors(nominal_log)
-    transistors, transistor_groups = blocks.dac_noise(noise_log, folder)
+    offset_a, slope_a, offset_b, resistance_b = blocks.opamp_errors(nominal_log, loads["ladder"])
 
     # R_F, R_INJ and the divider as drawn, each device its own draw
-    parts = {
-        "feedback": part(core_devices, "vg", "out", sizes["core"], units["core"], spread["core"][1]),
-        "injection": part(core_devices, "vg", "vss", sizes["core"], units["core"], spread["core"][1]),
-        "divider_top": part(divider_devices, "ref", "vcmf", sizes["divider"], units["divider"], spread["divider"][1]),
-        "divider_bottom": part(divider_devices, "vcmf", "vss", sizes["divider"], units["divider"], spread["divider"][1]),
-    }
+    parts = {name: part(networks[name], sizes[kind], units[kind], spread[kind][1])
+             for name, kind in [("feedback", "core"), ("injection", "core"), ("divider_top", "divider"),
+                                ("divider_bottom", "divider")]}
     inputs = dac.Inputs(kelvin=env["SIGNOFF_TEMP"] + 273.15, vref=env["SIGNOFF_VREF"], unit_ohm=units["core"],
                         unit_sigma=spread["core"][1], switch_ohm=switch_ohm, offset_a=offset_a, offset_b=offset_b,
                         offset_sigma=offset_sigma, opamp_a_noise=noise_a, opamp_b_noise=noise_b, parts=parts,
                         slope_a=slope_a, resistance_b=resistance_b)
-    return inputs, (units["divider"], spread["divider"][1]), transistors, transistor_groups
+    return inputs, (units["divider"], spread["divider"][1]), transistors, transistor_groups, loads
 
 
-def evaluate(inputs, divider_unit, transistors, transistor_groups):
+def evaluate(inputs, divider_unit, transistors, transistor_groups, loads):
     """The printed figures and the content of model.json."""
     groups, total = dac.output_noise(inputs, CODE)
+    try:
+        group_errors = noise.group_errors(groups, transistor_groups)
+    except ValueError as error:
+        raise BlockError(str(error)) from None
     ramp = dac.nominal_ramp(inputs)
     circuit = dac.nominal_circuit(inputs.nominal_values())
     middle = circuit.solve([CODE])[0]
@@ -95,6 +112,7 @@ def evaluate(inputs, divider_unit, transistors, transistor_groups):
         "noise_error_db": noise.error_db(total, transistors),
         "noise_model_uvrms": total * 1e6,
         "noise_transistors_uvrms": transistors * 1e6,
+        **{f"group_{group}_error_db": value for group, value in group_errors.items()},
         "noise_model_code0_uvrms": dac.output_noise(inputs, 0)[1] * 1e6,
         **{f"model_{group}_uvrms": value * 1e6 for group, value in groups.items()},
         **{f"transistors_{group}_uvrms": value * 1e6 for group, value in transistor_groups.items()},
@@ -115,6 +133,9 @@ def evaluate(inputs, divider_unit, transistors, transistor_groups):
         "r_inj_kohm": inputs.parts["injection"].nominal() / 1e3,
         "divider_kohm": (inputs.parts["divider_top"].nominal() + inputs.parts["divider_bottom"].nominal()) / 1e3,
         "divider_source_kohm": inputs.divider_source_ohm() / 1e3,
+        "ladder_current_ua": loads["ladder"] * 1e6,
+        "opamp_a_current_ua": loads["opamp_a"] * 1e6,
+        "opamp_b_current_ua": loads["dump"] * 1e6,
         "nominal_code0_v": ramp[0],
         "nominal_code1023_v": ramp[-1],
     }

@@ -11,6 +11,7 @@ from measure import noise as noise_shares
 from measure.readings import MeasureError, figures
 
 from . import netlist
+from .noise import GROUPS
 
 ROOT = Path(__file__).resolve().parent.parent
 UNITS_PER_SIZE = 200
@@ -18,19 +19,9 @@ OPAMPS = 16
 SPREAD_BIAS = {"core": 0.075, "divider": 0.02}   # volts across a unit, about as in the circuit
 LEG_SWITCH = ("leg_u1", "vg", "sum_u1")
 
-# Output currents at code 512: A sources about 23 uA into R_F and the 50 kOhm load, and B sinks the
-# dumped ladder current of about 15 uA. The offset moves with them by about 10 to 20 uV per uA.
-LOAD_A = 23e-6
-DUMP_B = 15e-6
-
-# A in its feedback network at both ends of the window, and B sinking none and all of the ladder
-# current. R_F and R_INJ take their plan values, because A's error follows the output level and
-# not their exact values. 29.6 uA into VG puts OUT near 0.19 V, none near 0.90 V.
-FEEDBACK = 24e3
-INJECTION = 9.23e3
-LADDER_FULL = 29.6e-6
-BLOCK_GROUPS = {"opamps": ["opamp_a", "opamp_b"], "divider": ["divider"], "resistors": ["core"],
-                "rest": ["bias", "drivers", "bench"]}
+# Code 0 steers every leg but the termination, which carries 1/1024 of the ladder current, into VG
+LOW_END_SHARE = 1023 / 1024
+CURRENT_RANGE = (1e-6, 1e-3)
 
 
 class BlockError(Exception):
@@ -92,6 +83,55 @@ def twigdac_cell():
     return match[0]
 
 
+def top_cell(cells_text, cell_text=None):
+    """(the top cell with ammeters, {instance: noise group}).
+
+    The ammeters sit on the core's REF and DUMP ports and on A's output. A is the opamp
+    that drives the core's OUT port and B the one that holds its DUMP port, so that the
+    groups follow the wiring and not the instance names.
+    """
+    cell_text = twigdac_cell() if cell_text is None else cell_text
+    try:
+        lines = netlist.subcircuit(cell_text, "twigdac")
+        header = next(line for line in re.sub(r"\n\s*\+", " ", cell_text).splitlines()
+                      if line.lower().startswith(".subckt twigdac"))
+        core_ports, opamp_ports = netlist.ports(cells_text, "core"), netlist.ports(cells_text, "opamp")
+        cores = netlist.instances(lines, "core", core_ports)
+        dividers = netlist.instances(lines, "cmdiv", netlist.ports(cells_text, "cmdiv"))
+        opamps = netlist.instances(lines, "opamp", opamp_ports)
+    except (netlist.NetlistError, StopIteration):
+        raise BlockError("the top cell or its cells' ports can't be read") from None
+    if len(cores) != 1 or len(dividers) != 1:
+        raise BlockError(f"the top cell holds {len(cores)} cores and {len(dividers)} dividers, not one each")
+    if not {"ref", "dump", "out"} <= set(core_ports) or "out" not in opamp_ports:
+        raise BlockError("the core lacks a ref, dump or out port, or the opamp an out port")
+    core, core_nodes = cores[0]
+    roles = {}
+    for role, port in (("opamp_a", "out"), ("opamp_b", "dump")):
+        found = [name for name, nodes in opamps if nodes["out"] == core_nodes[port]]
+        if len(found) != 1:
+            raise BlockError(f"{len(found)} opamps drive the core's {port} port, not one")
+        roles[found[0]] = role
+    opamp_a = next(name for name, role in roles.items() if role == "opamp_a")
+
+    groups, metered = {}, []
+    for line in lines:
+        words = line.split()
+        name = words[0].lower()
+        groups[name] = {core: "resistors", dividers[0][0]: "divider", **roles}.get(name, "rest")
+        renamed = {core: {"ref": "meter_ref", "dump": "meter_dump"}, opamp_a: {"out": "meter_a"}}.get(name)
+        if renamed:
+            port_names = core_ports if name == core else opamp_ports
+            positions = [k for k, word in enumerate(words) if k and "=" not in word][:-1]
+            for port, node in renamed.items():
+                words[positions[port_names.index(port)]] = node
+        metered.append(" ".join(words))
+    out_a = dict(opamps)[opamp_a]["out"]
+    metered += [f"vmeter_ref {core_nodes['ref']} meter_ref dc 0", f"vmeter_dump meter_dump {core_nodes['dump']} dc 0",
+                f"vmeter_a meter_a {out_a} dc 0"]
+    return "\n".join([header, *metered, ".ends twigdac"]), groups
+
+
 def switch_lines(core_lines):
     """The devices of leg u1's switch into VG as drawn, renamed onto the nodes sw_leg, sw_vg and sw_gate."""
     leg, vg, gate = LEG_SWITCH
@@ -114,6 +154,28 @@ def switch_lines(core_lines):
     return found
 
 
+def network_lines(core_lines, networks, names, label):
+    """The rppd devices of the networks as drawn, each its own instance.
+
+    Terminals are renamed by names, the inner nodes get label as a prefix, and every body goes to ground.
+    """
+    reached = set().union(*(set(network.index) | {network.second} for network in networks))
+    found = []
+    for line in core_lines:
+        words = line.split()
+        positional = [word.lower() for word in words[1:] if "=" not in word]
+        if not words[0].lower().startswith("x") or len(positional) != 4 or positional[-1] != "rppd":
+            continue
+        first, second = positional[:2]
+        if first == second or not {first, second} <= reached:
+            continue
+        nodes = [names.get(node, f"{label}_{node}") for node in (first, second)]
+        found.append(" ".join([f"xr{label}_{len(found)}", *nodes, "0", "rppd", *(word for word in words[1:] if "=" in word)]))
+    if not found:
+        raise BlockError("no rppd device of R_F or R_INJ in the core's netlist")
+    return found
+
+
 def unit_lines(label, size, volts, count):
     """count rppd units of one size, each its own instance, from a shared top to its own ammeter at 0.25 V."""
     width, length = size
@@ -132,7 +194,7 @@ def unit_prints(label, volts, count):
     return lines
 
 
-def spread_deck(header, netlist_path, sizes):
+def spread_deck(header, netlist_path, sizes, loads):
     """Unit resistors of each size and OPAMPS unity-gain opamps, every one its own mismatch draw, in one operating point."""
     lines = ["* model: spread of the unit resistors and of the opamp offset", f".include {header}",
              f".include {netlist_path}", "", "vsupply vdd 0 dc {vdd}", "venable en 0 dc {vdd}",
@@ -146,8 +208,8 @@ def spread_deck(header, netlist_path, sizes):
         lines.append(f"xbias_{k} ibias_{2 * k} ibias_{2 * k + 1} en vdd 0 bias")
         for j in (2 * k, 2 * k + 1):
             lines.append(f"xopamp_{j} in out_{j} out_{j} ibias_{j} en vdd 0 opamp")
-        lines.append(f"iload_{2 * k} out_{2 * k} 0 dc {LOAD_A}")
-        lines.append(f"idump_{2 * k + 1} vdd out_{2 * k + 1} dc {DUMP_B}")
+        lines.append(f"iload_{2 * k} out_{2 * k} 0 dc {loads['opamp_a']:.6g}")
+        lines.append(f"idump_{2 * k + 1} vdd out_{2 * k + 1} dc {loads['dump']:.6g}")
     lines += ["", ".control", "set num_threads=1", "op"] + prints
     for j in range(OPAMPS):
         lines.append(f"let value = v(out_{j}) - v(in)")
@@ -156,9 +218,13 @@ def spread_deck(header, netlist_path, sizes):
     return "\n".join(lines) + "\n"
 
 
-def nominal_deck(header, netlist_path, sizes, switch):
-    """Nominal unit resistors, the leg switch's on-resistance, and each opamp's input noise at its own bias."""
-    lines = ["* model: nominal units, switch on-resistance and opamp input noise", f".include {header}",
+def nominal_deck(header, netlist_path, sizes, switch, feedback, loads):
+    """Nominal unit resistors, the leg switch's on-resistance, each opamp's input noise and its errors at both ends of the window.
+
+    feedback maps a label to the core's R_F and R_INJ devices as network_lines gives them,
+    between vg_<label>, out_<label> and ground. loads holds the whole DAC's currents.
+    """
+    lines = ["* model: nominal units, switch on-resistance, opamp input noise and errors", f".include {header}",
              f".include {netlist_path}", "", "vsupply vdd 0 dc {vdd}", "venable en 0 dc {vdd}",
              "vbase base 0 dc 0.25", ""]
     prints = []
@@ -167,23 +233,24 @@ def nominal_deck(header, netlist_path, sizes, switch):
         prints += unit_prints(label, SPREAD_BIAS[label], 1)
     lines += ["* Leg switch into VG, on, with 1 mV across it",
               "vsw_vg sw_vg 0 dc 0.25", "vsw_leg sw_leg 0 dc 0.251", "vsw_gate sw_gate 0 dc {vdd}"] + switch + [""]
-    lines += ["* Opamps A and B as unity-gain buffers on one bias block",
+    lines += ["* Opamps A and B as unity-gain buffers on one bias block, loaded as at code 512",
               "xbias ibias_a ibias_b en vdd 0 bias",
               "vin_a in_a 0 dc 0.25 ac 1", "xa in_a out_a out_a ibias_a en vdd 0 opamp", "cload out_a 0 20p",
-              f"iload out_a 0 dc {LOAD_A}",
-              "vin_b in_b 0 dc 0.25 ac 1", "xb in_b out_b out_b ibias_b en vdd 0 opamp", f"idump vdd out_b dc {DUMP_B}", ""]
-    lines += ["* Opamp A in its feedback network at both ends of the window",
+              f"iload out_a 0 dc {loads['opamp_a']:.6g}",
+              "vin_b in_b 0 dc 0.25 ac 1", "xb in_b out_b out_b ibias_b en vdd 0 opamp",
+              f"idump vdd out_b dc {loads['dump']:.6g}", ""]
+    lines += ["* Opamp A with the core's R_F and R_INJ at both ends of the window",
               "xbias_a ibias_low ibias_high en vdd 0 bias", "vp_f vp_f 0 dc 0.25"]
-    for level, current in (("low", LADDER_FULL), ("high", 0.0)):
-        lines += [f"xa_{level} vp_f vg_{level} out_{level} ibias_{level} en vdd 0 opamp",
-                  f"rf_{level} vg_{level} out_{level} {FEEDBACK}", f"rinj_{level} vg_{level} 0 {INJECTION}",
-                  f"rload_{level} out_{level} 0 50k", f"iladder_{level} 0 vg_{level} dc {current}"]
+    for level, current in (("low", LOW_END_SHARE * loads["ladder"]), ("high", 0.0)):
+        lines += [f"xa_{level} vp_f vg_{level} out_{level} ibias_{level} en vdd 0 opamp", *feedback[level],
+                  f"rload_{level} out_{level} 0 50k", f"iladder_{level} 0 vg_{level} dc {current:.6g}"]
         prints += [f"let value = v(vg_{level}) - v(vp_f)", f'echo "error_a_{level} = $&value"',
                    f"let value = v(out_{level})", f'echo "error_out_{level} = $&value"']
     lines += ["", "* Opamp B as a buffer sinking none and all of the ladder current",
               "xbias_b ibias_idle ibias_full en vdd 0 bias",
               "xb_idle vp_f out_idle out_idle ibias_idle en vdd 0 opamp",
-              "xb_full vp_f out_full out_full ibias_full en vdd 0 opamp", f"ifull vdd out_full dc {LADDER_FULL}", ""]
+              "xb_full vp_f out_full out_full ibias_full en vdd 0 opamp",
+              f"ifull vdd out_full dc {loads['ladder']:.6g}", ""]
     for level in ("idle", "full"):
         prints += [f"let value = v(out_{level}) - v(vp_f)", f'echo "error_b_{level} = $&value"']
     lines += [".control", "set num_threads=1", "op"] + prints
@@ -196,18 +263,32 @@ def nominal_deck(header, netlist_path, sizes, switch):
     return "\n".join(lines) + "\n"
 
 
-def dac_noise_deck(header, netlist_path):
-    """The whole DAC's .noise at code 512, with every generator's total written to noise_totals.txt."""
+def dac_noise_deck(header, netlist_path, cell):
+    """The whole DAC at code 512: its operating currents, and its .noise with every generator's total in noise_totals.txt."""
     codes = [0] + ["{vdd}"] * 9   # the pin inverters take the complement: D9 high, the rest low
-    lines = ["* model: whole-DAC output noise from 100 Hz to 100 kHz at code 512", f".include {header}",
-             f".include {netlist_path}", twigdac_cell(), f".include {ROOT / 'benches/fixture.spice'}", "",
+    lines = ["* model: whole-DAC operating point and output noise from 100 Hz to 100 kHz at code 512",
+             f".include {header}", f".include {netlist_path}", cell, f".include {ROOT / 'benches/fixture.spice'}", "",
              "xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 en ref out vdd 0 twigdac",
              "vsupply vdd 0 dc {vdd}", "vlogic vdd_logic 0 dc {vdd}", "venable en_in 0 dc 0"]
     lines += [f"vcode{9 - k} d{9 - k}_in 0 dc {level}" for k, level in enumerate(codes)]
-    lines += ["", ".control", "set num_threads=1", "alter vref acmag = 1",
-              "noise v(out) vref dec 20 100 100k 1000", "setplot noise2",
+    lines += ["", ".control", "set num_threads=1", "op"]
+    for name, source in (("ladder", "vmeter_ref"), ("dump", "vmeter_dump"), ("opamp_a", "vmeter_a")):
+        lines += [f"let value = i(v.xdut.{source})", f'echo "current_{name} = $&value"']
+    lines += ["alter vref acmag = 1", "noise v(out) vref dec 20 100 100k 1000", "setplot noise2",
               "let value = onoise_total", 'echo "dac_noise_v = $&value"', "print all > noise_totals.txt", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def currents(text):
+    """{ladder, dump, opamp_a}: the current into the core's REF port, out of its DUMP port into B, and out of A, in amperes."""
+    found = {name[len("current_"):]: value for name, value in read(text, "current_", 3).items()}
+    if set(found) != {"ladder", "dump", "opamp_a"}:
+        raise BlockError(f"the currents read are {sorted(found)}, not ladder, dump and opamp_a")
+    low, high = CURRENT_RANGE
+    if not all(low < value < high for value in found.values()) or found["dump"] >= found["ladder"]:
+        raise BlockError("the whole DAC's currents are out of range: "
+                         + ", ".join(f"{name} {value:.3g} A" for name, value in found.items()))
+    return found
 
 
 def run(folder, name, deck):
@@ -274,7 +355,7 @@ def nominal(text, labels):
     return values, found["switch_ohm"], found["input_noise_a"], found["input_noise_b"]
 
 
-def opamp_errors(text):
+def opamp_errors(text, ladder):
     """(offset_a, slope_a, offset_b, resistance_b) of the straight lines through the nominal deck's two points each.
 
     VG - DUMP = offset_a + slope_a V_OUT, and DUMP - VCMF = offset_b + resistance_b I_sink.
@@ -288,28 +369,29 @@ def opamp_errors(text):
         raise BlockError("an opamp's input error exceeds 20 mV, so it is not at its operating point")
     slope_a = (found["error_a_high"] - found["error_a_low"]) / (high - low)
     offset_a = found["error_a_low"] - slope_a * low
-    resistance_b = (found["error_b_full"] - found["error_b_idle"]) / LADDER_FULL
+    if not CURRENT_RANGE[0] < ladder < CURRENT_RANGE[1]:
+        raise BlockError(f"a ladder current of {ladder!r} A is out of range")
+    resistance_b = (found["error_b_full"] - found["error_b_idle"]) / ladder
     return offset_a, slope_a, found["error_b_idle"], resistance_b
 
 
-def dac_noise(text, folder):
-    """(total V rms, {group: V rms}) of the whole DAC, its generators grouped into opamps, divider, resistors and the rest."""
+def dac_noise(text, folder, groups):
+    """(total V rms, {group: V rms}) of the whole DAC, its generators grouped by instance as top_cell gives them."""
     total = read(text, "dac_noise_v", 1)["dac_noise_v"]
     path = Path(folder) / "noise_totals.txt"
     if not path.is_file():
         raise BlockError(f"{path} is missing")
+    missing = set(GROUPS) - set(groups.values())
+    if missing:
+        raise BlockError(f"no instance of group {', '.join(sorted(missing))}")
     try:
-        blocks = noise_shares.block_shares(path.read_text(errors="replace"))
+        found = noise_shares.group_shares(path.read_text(errors="replace"), groups, outside="rest")
     except MeasureError as error:
         raise BlockError(str(error)) from None
-    unknown = set(blocks) - {block for members in BLOCK_GROUPS.values() for block in members}
-    if unknown:
-        raise BlockError(f"noise from blocks of no group: {sorted(unknown)}")
-    groups = {group: math.sqrt(sum(blocks.get(block, 0.0) ** 2 for block in members)) for group, members in BLOCK_GROUPS.items()}
-    summed = math.sqrt(sum(value**2 for value in groups.values()))
+    summed = math.sqrt(sum(value**2 for value in found.values()))
     if not total > 0 or abs(summed - total) > 0.01 * total:
         raise BlockError(f"the groups add up to {summed:.4g} V, not the total {total:.4g} V")
-    return total, groups
+    return total, found
 
 
 def netlist_cells(text):

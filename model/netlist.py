@@ -41,6 +41,30 @@ def subcircuit(text, name):
     raise NetlistError(f"no complete subcircuit {name}")
 
 
+def ports(text, name):
+    """The port names of subcircuit name, in order."""
+    text = re.sub(r"\n\s*\+", " ", text)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise NetlistError(f"no subcircuit {name}")
+
+
+def instances(lines, cell, port_names):
+    """[(instance, {port: node})] of every instance of cell among lines."""
+    found = []
+    for line in lines:
+        words = line.split()
+        positional = [word.lower() for word in words[1:] if "=" not in word]
+        if not words[0].lower().startswith("x") or not positional or positional[-1] != cell:
+            continue
+        if len(positional) - 1 != len(port_names):
+            raise NetlistError(f"{words[0]} has {len(positional) - 1} nodes, and {cell} has {len(port_names)} ports")
+        found.append((words[0].lower(), dict(zip(port_names, positional[:-1]))))
+    return found
+
+
 def resistors(lines, model="rppd"):
     """[(first node, second node, width, length, multiplier)] of every instance of model."""
     found = []

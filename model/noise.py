@@ -8,6 +8,7 @@ from .transfer import AMP_A, AMP_B, GROUND
 
 BOLTZMANN = 1.380649e-23
 BAND = (100.0, 100e3)
+GROUPS = ["opamp_a", "opamp_b", "divider", "resistors"]
 
 
 def powers(sensitivity, resistors, kelvin, opamp_a, opamp_b, divider_ohm, band=BAND):
@@ -29,7 +30,8 @@ def powers(sensitivity, resistors, kelvin, opamp_a, opamp_b, divider_ohm, band=B
         return 0.0 if node == GROUND else sensitivity[node]
 
     found = {
-        "opamps": sensitivity[AMP_A] ** 2 * opamp_a + sensitivity[AMP_B] ** 2 * opamp_b,
+        "opamp_a": sensitivity[AMP_A] ** 2 * opamp_a,
+        "opamp_b": sensitivity[AMP_B] ** 2 * opamp_b,
         "divider": sensitivity[AMP_B] ** 2 * thermal * divider_ohm,
         "resistors": sum(thermal / ohms * (gain(first) - gain(second)) ** 2 for _, first, second, ohms in resistors),
     }
@@ -49,3 +51,17 @@ def error_db(model, transistors):
     if not (model > 0 and transistors > 0 and math.isfinite(model) and math.isfinite(transistors)):
         raise ValueError(f"cannot compare noise totals {model!r} and {transistors!r}")
     return abs(20.0 * numpy.log10(model / transistors))
+
+
+def group_errors(model, transistors, groups=GROUPS):
+    """{group: |20 log10(model / transistors)|} of every group, which both sides must hold."""
+    found = {}
+    for group in groups:
+        if group not in model or group not in transistors:
+            side = "the model" if group not in model else "the transistors"
+            raise ValueError(f"{side} give no noise of group {group}")
+        try:
+            found[group] = error_db(model[group], transistors[group])
+        except ValueError:
+            raise ValueError(f"cannot compare group {group}: {model[group]!r} and {transistors[group]!r}") from None
+    return found
