@@ -210,6 +210,11 @@ def spread_deck(header, netlist_path, sizes, loads):
             lines.append(f"xopamp_{j} in out_{j} out_{j} ibias_{j} en vdd 0 opamp")
         lines.append(f"iload_{2 * k} out_{2 * k} 0 dc {loads['opamp_a']:.6g}")
         lines.append(f"idump_{2 * k + 1} vdd out_{2 * k + 1} dc {loads['dump']:.6g}")
+
+    # Without a start at the input level, every stepping method missed the operating point at fast
+    # with some loads, and the transient fallback took 40 s. The offset check still sees a buffer that
+    # does not follow.
+    lines += [f".nodeset v(out_{j})=0.25" for j in range(OPAMPS)]
     lines += ["", ".control", "set num_threads=1", "op"] + prints
     for j in range(OPAMPS):
         lines.append(f"let value = v(out_{j}) - v(in)")

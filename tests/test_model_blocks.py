@@ -130,11 +130,15 @@ def test_nominal_log_without_its_figure_fails(change):
         blocks.nominal(NOMINAL.replace(*change), ["core", "divider"])
 
 
+NOISE_GROUPS = {"xa": "opamp_a", "xb": "opamp_b", "xcmdiv": "divider", "xcore": "resistors", "xbias": "rest"}
+
+
 def test_whole_dac_noise_is_grouped(tmp_path):
     shutil.copy(CASES / "model_noise_totals.txt", tmp_path / "noise_totals.txt")
-    total, groups = blocks.dac_noise("dac_noise_v = 9.7467943e-06\n", tmp_path)
+    total, groups = blocks.dac_noise("dac_noise_v = 9.7467943e-06\n", tmp_path, NOISE_GROUPS)
     assert total == pytest.approx(9.7467943e-06)
-    assert groups["opamps"] == pytest.approx(math.sqrt(50) * 1e-6)
+    assert groups["opamp_a"] == pytest.approx(5e-6)
+    assert groups["opamp_b"] == pytest.approx(5e-6)
     assert groups["divider"] == pytest.approx(6e-6)
     assert groups["resistors"] == pytest.approx(2e-6)
     assert groups["rest"] == pytest.approx(math.sqrt(5) * 1e-6)
@@ -142,12 +146,26 @@ def test_whole_dac_noise_is_grouped(tmp_path):
 
 def test_whole_dac_noise_without_its_files_fails(tmp_path):
     with pytest.raises(blocks.BlockError):
-        blocks.dac_noise("dac_noise_v = 9.7467943e-06\n", tmp_path)
+        blocks.dac_noise("dac_noise_v = 9.7467943e-06\n", tmp_path, NOISE_GROUPS)
     shutil.copy(CASES / "model_noise_totals.txt", tmp_path / "noise_totals.txt")
     with pytest.raises(blocks.BlockError):
-        blocks.dac_noise("no figure here\n", tmp_path)
+        blocks.dac_noise("no figure here\n", tmp_path, NOISE_GROUPS)
     with pytest.raises(blocks.BlockError):
-        blocks.dac_noise("dac_noise_v = 2e-05\n", tmp_path)
+        blocks.dac_noise("dac_noise_v = 2e-05\n", tmp_path, NOISE_GROUPS)
+
+
+@pytest.mark.parametrize("groups", [{**NOISE_GROUPS, "xb": "opamp_a"}, {**NOISE_GROUPS, "xcmdiv": "rest"},
+                                    {name: group for name, group in NOISE_GROUPS.items() if name != "xa"}])
+def test_whole_dac_noise_with_a_group_missing_fails(tmp_path, groups):
+    shutil.copy(CASES / "model_noise_totals.txt", tmp_path / "noise_totals.txt")
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_noise("dac_noise_v = 9.7467943e-06\n", tmp_path, groups)
+
+
+def test_whole_dac_noise_of_a_renamed_instance_fails(tmp_path):
+    (tmp_path / "noise_totals.txt").write_text((CASES / "model_noise_totals.txt").read_text().replace(".xb.", ".xbuffer."))
+    with pytest.raises(blocks.BlockError, match="xbuffer"):
+        blocks.dac_noise("dac_noise_v = 9.7467943e-06\n", tmp_path, NOISE_GROUPS)
 
 
 CORE = ["xr_u1_8 u1_7 leg_u1 vss rppd w=1u l=77.575u b=0 m=1",
@@ -212,15 +230,144 @@ error_b_full = 9.0e-4
 
 
 def test_opamp_errors_are_straight_lines():
-    offset_a, slope_a, offset_b, resistance_b = blocks.opamp_errors(ERRORS)
+    offset_a, slope_a, offset_b, resistance_b = blocks.opamp_errors(ERRORS, 32.5e-6)
     assert slope_a == pytest.approx(-9e-4 / 0.71)
     assert offset_a + slope_a * 0.19 == pytest.approx(5.5e-4)
     assert offset_b == pytest.approx(6.4e-4)
-    assert resistance_b == pytest.approx(2.6e-4 / blocks.LADDER_FULL)
+    assert resistance_b == pytest.approx(8.0)
 
 
 @pytest.mark.parametrize("change", [("error_b_full = 9.0e-4\n", ""), ("0.90", "0.45"), ("5.5e-4", "0.2"),
                                     ("6.4e-4", "nan")])
 def test_opamp_errors_without_their_operating_point_fail(change):
     with pytest.raises(blocks.BlockError):
-        blocks.opamp_errors(ERRORS.replace(*change))
+        blocks.opamp_errors(ERRORS.replace(*change), 32.5e-6)
+
+
+@pytest.mark.parametrize("ladder", [0.0, -3e-5, float("nan"), 1.0])
+def test_opamp_errors_without_a_ladder_current_fail(ladder):
+    with pytest.raises(blocks.BlockError):
+        blocks.opamp_errors(ERRORS, ladder)
+
+
+TOP = (CASES / "model_twigdac.spice").read_text()
+
+
+def test_top_cell_groups_follow_the_wiring():
+    cell, groups = blocks.top_cell(TOP, TOP)
+    assert groups == {"xdrivers": "rest", "xbuffer": "opamp_b", "xcore": "resistors", "xoutput": "opamp_a",
+                      "xbias": "rest", "xcmdiv": "divider", "xwire_vg": "rest"}
+    lines = cell.splitlines()
+    assert lines[0] == ".subckt twigdac d0 en ref out vdd vss" and lines[-1] == ".ends twigdac"
+    assert "xcore meter_ref vg meter_dump out vss sum_u1 dump_u1 term core" in lines
+    assert "xoutput vp vg meter_a ibias_a en vdd vss opamp" in lines
+    assert "xbuffer vcmf vp vp ibias_b en vdd vss opamp" in lines
+    assert lines[-4:-1] == ["vmeter_ref ref meter_ref dc 0", "vmeter_dump meter_dump vp dc 0", "vmeter_a meter_a out dc 0"]
+
+
+def test_top_cell_of_the_project():
+    cell, groups = blocks.top_cell((Path(blocks.ROOT) / "spice/core.spice").read_text()
+                                   + (Path(blocks.ROOT) / "spice/opamp.spice").read_text()
+                                   + (Path(blocks.ROOT) / "spice/cmdiv.spice").read_text())
+    assert {name for name, group in groups.items() if group != "rest"} == {"xa", "xb", "xcore", "xcmdiv"}
+    assert (groups["xa"], groups["xb"]) == ("opamp_a", "opamp_b")
+
+
+@pytest.mark.parametrize("change", [("xoutput vp vg out", "xoutput vp vg out2"), ("xbuffer vcmf vp vp", "xbuffer vcmf vp vq"),
+                                    ("xcmdiv ref vcmf vss cmdiv", "xcmdiv ref vcmf vss divider"),
+                                    ("xbias ibias_a", "xcore2 ref vg vp out vss sum_u1 dump_u1 term core\nxbias ibias_a"),
+                                    ("xoutput vp vg out ibias_a", "xoutput vp vg out"),
+                                    (".subckt core ref vg dump", ".subckt core ref vg sink")])
+def test_top_cell_without_its_blocks_fails(change):
+    with pytest.raises(blocks.BlockError):
+        blocks.top_cell(TOP.replace(*change), TOP.replace(*change))
+
+
+CURRENTS = "current_ladder = 2.98e-05\ncurrent_dump = 1.50e-05\ncurrent_opamp_a = 2.33e-05\n"
+
+
+def test_currents_are_read():
+    assert blocks.currents(CURRENTS) == {"ladder": 2.98e-05, "dump": 1.50e-05, "opamp_a": 2.33e-05}
+
+
+@pytest.mark.parametrize("change", [("current_dump = 1.50e-05\n", ""), ("1.50e-05", "nan"), ("2.33e-05", "-2.33e-05"),
+                                    ("1.50e-05", "3.0e-05"), ("2.98e-05", "2.98e-02"), ("current_opamp_a", "current_opamp_b")])
+def test_currents_garbled_or_out_of_range_fail(change):
+    with pytest.raises(blocks.BlockError):
+        blocks.currents(CURRENTS.replace(*change))
+
+
+def test_decks_take_the_run_currents():
+    loads = {"ladder": 31.7e-6, "dump": 17.3e-6, "opamp_a": 26.1e-6}
+    feedback = {level: [f"xrf_{level} vg_{level} out_{level} 0 rppd w=1u l=77.575u b=0"] for level in ("low", "high")}
+    deck = blocks.nominal_deck("header.spice", "cells.spice", {"core": (1e-6, 77.575e-6)}, ["xsw_0 sw_vg sw_gate sw_leg 0 n"],
+                               feedback, loads)
+    assert "iload out_a 0 dc 2.61e-05" in deck and "idump vdd out_b dc 1.73e-05" in deck
+    assert f"iladder_low 0 vg_low dc {31.7e-6 * 1023 / 1024:.6g}" in deck and "iladder_high 0 vg_high dc 0" in deck
+    assert "ifull vdd out_full dc 3.17e-05" in deck
+    assert "xrf_low vg_low out_low 0 rppd" in deck and "xrf_high vg_high out_high 0 rppd" in deck
+    spread = blocks.spread_deck("header.spice", "cells.spice", {"core": (1e-6, 77.575e-6)}, loads)
+    assert spread.count("dc 2.61e-05") == spread.count("dc 1.73e-05") == blocks.OPAMPS // 2
+    for value in ("29.6", "23e-06", "15e-06", "24000", "9230"):
+        assert value not in deck and value not in spread
+
+
+CORE_NETWORKS = """.subckt core ref vg dump out vss
+x1 vg f_1 vss rppd l=77.575u w=1u b=0
+x2 f_1 out vss rppd l=77.575u w=1u b=0
+x3 out f_1 vss rppd l=77.575u w=1u b=0
+x4 vg vss vss rppd l=77.575u w=1u b=0
+x5 vg inj_1 vss rppd l=77.575u w=1u b=0
+x6 inj_1 vss vss rppd l=77.575u w=1u b=0
+x7 ref u1_1 vss rppd l=77.575u w=1u b=0
+x8 u1_1 leg_u1 vss rppd l=77.575u w=1u b=0
+x9 leg_u1 sum_u1 vg vss sg13_lv_nmos w=5u l=0.13u
+x10 vg dump_u1 vg vss sg13_lv_nmos w=5u l=0.13u
+x11 vss vss vss rppd l=77.575u w=1u b=0
+.ends core
+"""
+
+
+def test_feedback_and_injection_are_copied_as_drawn():
+    from model import netlist
+    lines = netlist.subcircuit(CORE_NETWORKS, "core")
+    devices = netlist.resistors(lines)
+    networks = [netlist.Network(devices, "vg", "out"), netlist.Network(devices, "vg", "vss")]
+    copied = blocks.network_lines(lines, networks, {"vg": "vg_low", "out": "out_low", "vss": "0"}, "low")
+    assert copied == ["xrlow_0 vg_low low_f_1 0 rppd l=77.575u w=1u b=0", "xrlow_1 low_f_1 out_low 0 rppd l=77.575u w=1u b=0",
+                      "xrlow_2 out_low low_f_1 0 rppd l=77.575u w=1u b=0", "xrlow_3 vg_low 0 0 rppd l=77.575u w=1u b=0",
+                      "xrlow_4 vg_low low_inj_1 0 rppd l=77.575u w=1u b=0", "xrlow_5 low_inj_1 0 0 rppd l=77.575u w=1u b=0"]
+    with pytest.raises(blocks.BlockError):
+        blocks.network_lines(lines[6:], networks, {}, "low")
+
+
+def test_dummy_gates_on_vg_leave_the_switch():
+    from model import netlist
+    lines = netlist.subcircuit(CORE_NETWORKS, "core")
+    assert blocks.switch_lines(lines) == ["xsw_0 sw_leg sw_gate sw_vg 0 sg13_lv_nmos w=5u l=0.13u"]
+
+
+TRANSISTOR_GROUPS = {"opamp_a": 22.9e-6, "opamp_b": 22.4e-6, "divider": 15.6e-6, "resistors": 13.2e-6, "rest": 1.1e-6}
+
+
+@pytest.mark.parametrize("change", [{"divider": None}, {"resistors": 0.0}, {"opamp_b": float("nan")}, {"opamp_a": None}])
+def test_bench_with_a_dead_or_missing_group_prints_no_figure(tmp_path, monkeypatch, capsys, change):
+    from test_model_dac import inputs
+    groups = {name: value for name, value in {**TRANSISTOR_GROUPS, **change}.items() if value is not None}
+    loads = {"ladder": 29.8e-6, "dump": 15.0e-6, "opamp_a": 23.3e-6}
+    monkeypatch.setattr(bench, "simulate", lambda env: (inputs(), (886.0, 0.0046), 38e-6, groups, loads))
+    for name, value in [("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_TEMP", 27), ("SIGNOFF_VREF", 0.9)]:
+        monkeypatch.setenv(name, str(value))
+    assert bench.main() == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "group" in err
+    assert not (tmp_path / "model.json").exists()
+
+
+def test_model_groups_against_their_own_transistor_groups():
+    from test_model_dac import inputs
+    groups, _ = bench.dac.output_noise(inputs(), bench.CODE)
+    errors = bench.noise.group_errors(groups, {**groups, "divider": groups["divider"] * 2})
+    assert errors["divider"] == pytest.approx(6.0206, rel=1e-4)
+    assert errors["opamp_a"] == errors["opamp_b"] == errors["resistors"] == 0.0
