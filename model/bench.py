@@ -115,7 +115,8 @@ def evaluate(inputs, divider_unit, transistors, transistor_groups, loads):
         **{f"group_{group}_error_db": value for group, value in group_errors.items()},
         "noise_model_code0_uvrms": dac.output_noise(inputs, 0)[1] * 1e6,
         **{f"model_{group}_uvrms": value * 1e6 for group, value in groups.items()},
-        **{f"transistors_{group}_uvrms": value * 1e6 for group, value in transistor_groups.items()},
+        **{f"transistors_{group}_uvrms": transistor_groups[group] * 1e6
+           for group in [*noise.GROUPS, *sorted(set(transistor_groups) - set(noise.GROUPS))]},
         **linearity,
         "unit_kohm": inputs.unit_ohm / 1e3,
         "unit_sigma_pct": inputs.unit_sigma * 100,
