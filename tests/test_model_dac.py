@@ -64,8 +64,14 @@ def test_worst_draw_and_yield_in_both_orders(order):
 def test_bench_figures_from_known_inputs():
     corner = inputs()
     groups, total = dac.output_noise(corner, 512)
-    figures, record = bench.evaluate(corner, (886.0, 0.004), total, groups)
+    loads = {"ladder": 29.8e-6, "dump": 15.0e-6, "opamp_a": 23.3e-6}
+    transistors = {**groups, "opamp_b": groups["opamp_b"] * 10 ** (0.2 / 20), "rest": 1e-6}
+    figures, record = bench.evaluate(corner, (886.0, 0.004), total, transistors, loads)
     assert figures["noise_error_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["group_opamp_b_error_db"] == pytest.approx(0.2, rel=1e-9)
+    assert figures["group_opamp_a_error_db"] == figures["group_divider_error_db"] == 0.0
+    assert figures["transistors_rest_uvrms"] == pytest.approx(1.0)
+    assert figures["ladder_current_ua"] == pytest.approx(29.8)
     assert figures["r_f_kohm"] == pytest.approx(24.0)
     assert figures["offset_sigma_mv"] == pytest.approx(0.2)
     assert 0 < figures["inl_p95_lsb"] <= figures["inl_worst_lsb"]

@@ -1,6 +1,6 @@
 # Model of static errors and noise
 
-The model in `model/` predicts twigdac's ramp, its INL and DNL over mismatch, and its output noise from a few figures that block simulations give at the corner of each run. It solves one linear network of the ladder, the REF node and both opamps, so all 1024 codes come out of one solve and a thousand mismatch draws take seconds. The command bench `model` (`python3 -m model.bench`) runs the block simulations through signoff's header and netlist, simulates the whole DAC's `.noise` at code 512 on transistors with the extracted core, and compares the two.
+The model in `model/` predicts twigdac's ramp, its INL and DNL over mismatch, and its output noise from a few figures that block simulations give at the corner of each run. It solves one linear network of the ladder, the REF node and both opamps, so all 1024 codes come out of one solve and a thousand mismatch draws take seconds. The command bench `model` (`python3 -m model.bench`) simulates the whole DAC at code 512 on transistors with the extracted core, runs the block simulations at that operating point through signoff's header and netlist, and compares the model's output noise with the transistors', group by group.
 
 ## Transfer
 
@@ -28,53 +28,80 @@ INL and DNL are given in LSB against the line through codes 0 and 1023. The mode
 
 At one code, the output noise power over 100 Hz to 100 kHz (B = 99.9 kHz) is
 
-    v_n² = G_A² · e_A² + G_B² · (e_B² + 4kT · R_S · B) + Σ_k 4kT / R_k · Z_k² · B
+    v_n² = G_A² · e_A² + G_B² · e_B² + G_B² · 4kT · R_S · B + Σ_k 4kT / R_k · Z_k² · B
 
 Here e_A² and e_B² are the opamps' input noise integrated over the band with flicker, R_S = R_TOP ∥ R_BOT is the divider's source resistance, and k runs over R_F, R_INJ and every leg and arm of the ladder. G_A and G_B are the gains from a voltage in series with A's or B's input to OUT, and Z_k is the transfer impedance from a current across resistor k to OUT. All of them come from one transposed solve of the same network at that code. The ladder is therefore seen from VG exactly as the code switches it, with the REF node's loading included. The gains are taken at DC, and the agreement with the transistors' `.noise` below shows that they hold over the band. T is the corner's temperature and every resistor has its corner value.
 
-The three terms are the groups that the bench prints: opamps, divider and resistors. On the transistor side the per-generator totals of the whole DAC's `.noise` are grouped by `measure/noise.py` into opamps (A and B), divider (cmdiv), resistors (the core, switches included) and the rest (bias, drivers and the bench's own parts). The bench prints
+### Groups
 
-    noise_error_db = |20 log10(model / transistors)|
+The four terms are the four groups that the bench compares: opamp A, opamp B, the divider and the core's resistors (R_F, R_INJ and the ladder, each leg with its switch). On the transistor side `measure/noise.py` (`group_shares`) adds up the per-generator totals of the whole DAC's `.noise` by instance of the top cell. The bench assigns those instances from the wiring of the top cell and the port names of the cells in the run's netlist, not from the instance names:
 
-at code 512, which the row `model_noise_agreement` holds to 1.5 dB at every corner.
+| Group | Instance of the top cell |
+|---|---|
+| `opamp_a` | the `opamp` whose output is on the core's `out` port |
+| `opamp_b` | the `opamp` whose output is on the core's `dump` port |
+| `divider` | the `cmdiv` |
+| `resistors` | the `core`, switches included |
+| `rest` | every other instance (bias, drivers, wire loads) and the bench's own parts |
+
+Only the first four are compared. The rest is about 1 uVrms at every corner, mostly the bias block and the bench's 1 kOhm reference resistor, and the model leaves it out.
+
+The bench stops with a non-zero status and prints no figure when a group can't be compared:
+
+- an instance of the top cell makes noise but belongs to no group (for example a block renamed or added in `spice/twigdac.spice` while the netlist's cells stay the same)
+- the top cell holds no core, no divider, or not exactly one opamp on each of the core's `out` and `dump` ports
+- a group is missing, zero or not finite on either side
+
+For each group and for the total, the bench prints the magnitude of the difference in dB at code 512,
+
+    group_opamp_a_error_db = |20 log10(model / transistors)|
+
+and likewise `group_opamp_b_error_db`, `group_divider_error_db`, `group_resistors_error_db` and `noise_error_db` for the total. The locked row `model_noise_agreement` holds the total to 1.5 dB, and the project rows `model_noise_opamp_a`, `model_noise_opamp_b`, `model_noise_divider` and `model_noise_resistors` hold each group to 0.5 dB at every corner. The total alone is a weak check. At typical, a model that dropped the divider entirely would give 34.6 uVrms against 38.0, only 0.8 dB low, while its divider group would read zero and stop the bench.
 
 ## Inputs
 
-Every input comes from the run's own corner. The decks are written into the run folder, include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and run one after another on one thread.
+Every input comes from the run's own corner. The decks are written into the run folder, include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and run one after another on one thread. The whole DAC runs first, because its currents set the operating points of the other two decks.
 
 | Input | Deck | How |
 |---|---|---|
+| Ladder current I_L, A's and B's output currents | `dac_noise.sp` | the whole DAC at code 512 with ammeters on the core's `ref` and `dump` ports and on A's output, in the deck's own copy of the top cell |
 | Ladder unit R_U, divider unit | `nominal.sp` | one unit of each size found in the netlist's `core` and `cmdiv`, with 75 mV and 20 mV across it |
 | Unit sigma, divider sigma | `spread.sp` | 200 units of each size, each its own instance and mismatch draw, in one operating point |
 | R_F, R_INJ | netlist | the rppd network between `vg` and `out`, and between `vg` and `vss`, of the extracted core, each device at R_U |
 | R_TOP, R_BOT | netlist | the rppd networks `ref` to `vcmf` and `vcmf` to `vss` of `cmdiv` |
 | Switch on-resistance | `nominal.sp` | the devices between `leg_u1` and `vg`, copied from the extracted core, gate at VDD, 1 mV across |
-| Offset sigma of one opamp | `spread.sp` | 16 unity-gain opamps on 8 bias blocks. The even ones source 23 uA as A does at code 512 and the odd ones sink 15 uA as B does. The sigma is pooled about the means of the two halves |
-| V_OS,A, S_A | `nominal.sp` | A in its feedback network (R_F and R_INJ at their plan values, the 50 kOhm load), with 29.6 uA and with no current into VG, so that OUT sits near 0.19 V and near 0.90 V. The straight line through the two values of VG − VP |
-| V_OS,B, R_B | `nominal.sp` | B as a buffer sinking no current and the ladder's 29.6 uA. The straight line through the two errors |
-| e_A², e_B² | `nominal.sp` | A and B as unity-gain buffers on one bias block, loaded as above, `inoise_total` squared over 100 Hz to 100 kHz |
+| Offset sigma of one opamp | `spread.sp` | 16 unity-gain opamps on 8 bias blocks. The even ones source A's current and the odd ones sink B's. The sigma is pooled about the means of the two halves |
+| V_OS,A, S_A | `nominal.sp` | A in its feedback network, made of the core's own R_F and R_INJ devices copied from the extracted netlist, with the fixture's 50 kOhm load. VG takes 1023/1024 of I_L (code 0, every leg but the termination) and then none (code 1023), so that OUT sits at both ends of the window. The straight line through the two values of VG − VP |
+| V_OS,B, R_B | `nominal.sp` | B as a buffer sinking no current and I_L. The straight line through the two errors |
+| e_A², e_B² | `nominal.sp` | A and B as unity-gain buffers on one bias block, loaded with A's and B's currents, `inoise_total` squared over 100 Hz to 100 kHz |
 | T, V_REF | environment | `SIGNOFF_TEMP` and `SIGNOFF_VREF`. The 1 kOhm source is the fixture's |
 
-At a corner run without samples the header names the kit's nominal library sections. `spread.sp` takes a copy of it with the same corner's `_mismatch` sections (`res_wcs` becomes `res_wcs_mismatch`, `mos_ss` becomes `mos_ss_mismatch`), so the sigma is simulated at every corner. A mismatch sample's header already names them, and there `nominal.sp` takes a copy switched back to the nominal sections, so that one draw of the opamps does not become the systematic error that all 1000 model draws share. The nominal values come from `nominal.sp` because the mean of the mismatch draws is not the nominal unit: 200 core units average 20014 Ohm against a nominal 20000 Ohm (model run at typical).
+No deck holds an opamp size, a bias current or a resistor value of its own. At typical the whole DAC gives I_L = 29.84 uA, A sources 23.30 uA and B sinks 14.95 uA, and at slow 26.74, 22.19 and 13.40 uA. A resized opamp or a redrawn core therefore moves the block decks with it in the next run. The planted fault below shows this for R_F.
 
-Because R_F and R_INJ are read from the extracted core, a slip in the drawn core moves the model. The planted fault below is such a slip.
+The netlist reading takes only what it looks for. The switch copy takes the devices with one end on `leg_u1` and the other on `vg`, and the R_F and R_INJ copy takes only rppd devices, so extra devices on `vg`, such as a dummy NMOS with its drain and source both on `vg`, are left out of both.
+
+At a corner run without samples the header names the kit's nominal library sections. `spread.sp` takes a copy of it with the same corner's `_mismatch` sections (`res_wcs` becomes `res_wcs_mismatch`, `mos_ss` becomes `mos_ss_mismatch`), so the sigma is simulated at every corner. A mismatch sample's header already names them, and there `nominal.sp` takes a copy switched back to the nominal sections, so that one draw of the opamps does not become the systematic error that all 1000 model draws share. The currents of a sample come from its own whole DAC, which moves them by under 0.8 % (29.78 against 29.84 uA at typical). The nominal values come from `nominal.sp` because the mean of the mismatch draws is not the nominal unit: 200 core units average 20014 Ohm against a nominal 20000 Ohm (model run at typical).
+
+`spread.sp` starts every buffer output at its input level with `.nodeset`, because at fast every stepping method missed that deck's operating point with some loads (doc/notes/model-spread-operating-point.md). A buffer that does not follow its input still fails the bench.
 
 ## Bench output
 
-Every line is `name = number`. A failed ngspice run, an operating point that fell back to a transient, a missing or non-finite figure, or a netlist without the expected cells or nodes ends the bench with a non-zero status.
+Every line is `name = number`. A failed ngspice run, an operating point that fell back to a transient, a missing or non-finite figure, a current out of range, a noise group that can't be compared, or a netlist without the expected cells, ports or nodes ends the bench with a non-zero status.
 
 | Figure | Meaning |
 |---|---|
-| `noise_error_db` | model against transistors at code 512 |
+| `noise_error_db` | model against transistors at code 512, total |
+| `group_opamp_a_error_db`, `group_opamp_b_error_db`, `group_divider_error_db`, `group_resistors_error_db` | model against transistors at code 512, each group |
 | `noise_model_uvrms`, `noise_transistors_uvrms` | the two totals at code 512 |
 | `noise_model_code0_uvrms` | the model's total at code 0 |
-| `model_<group>_uvrms`, `transistors_<group>_uvrms` | each group's share |
+| `model_<group>_uvrms`, `transistors_<group>_uvrms` | each group's share, and the transistors' rest |
 | `inl_yield_pct`, `inl_worst_lsb`, `inl_p95_lsb`, `dnl_worst_lsb`, `dnl_p95_lsb` | over the 1000 draws |
 | `unit_kohm`, `unit_sigma_pct`, `divider_unit_ohm`, `divider_sigma_pct` | resistor inputs |
 | `offset_a_mv`, `offset_b_mv`, `offset_sigma_mv` | A's and B's errors at code 512 (VG − DUMP and DUMP − VCMF), and the sigma of one opamp |
 | `slope_a_mv_per_v`, `resistance_b_ohm` | S_A and R_B |
 | `opamp_a_noise_nv`, `opamp_b_noise_nv` | input noise averaged over the band, nV/rtHz |
 | `switch_ohm`, `r_f_kohm`, `r_inj_kohm`, `divider_kohm`, `divider_source_kohm` | the other resistances |
+| `ladder_current_ua`, `opamp_a_current_ua`, `opamp_b_current_ua` | I_L and the currents of A and B in the whole DAC at code 512 |
 | `nominal_code0_v`, `nominal_code1023_v` | ends of the nominal ramp |
 | `cpu_s` | CPU seconds of the bench and its ngspice runs |
 
@@ -82,48 +109,56 @@ Every line is `name = number`. A failed ngspice run, an operating point that fel
 
 ## Results
 
-One run of bench `model` at each corner and at two mismatch samples of typical, from the CI run of `signoff run signoff/twigdac.toml`. The transistor figures are the whole DAC's `.noise` in the same run, with the core extracted from its layout. All other figures are the model's.
+One run of bench `model` at each corner and at two mismatch samples of typical, from `signoff sim signoff/twigdac.toml model` runs (`--samples 0` at the corners, `--samples 2` for the samples). The transistor figures are the whole DAC's `.noise` in the same run, with the core extracted from its layout and the opamps, bias, divider, drivers and decoder as schematics. All other figures are the model's.
 
 | Figure | typical | slow | fast | slow_cold | sample 1 | sample 2 |
 |---|---|---|---|---|---|---|
-| Noise, model (uVrms) | 37.90 | 45.87 | 31.42 | 35.25 | 37.90 | 37.90 |
+| Noise, model (uVrms) | 37.90 | 45.88 | 31.41 | 35.26 | 37.90 | 37.90 |
 | Noise, transistors (uVrms) | 38.03 | 45.85 | 31.57 | 35.40 | 38.34 | 37.54 |
-| noise_error_db (limit 1.5) | 0.028 | 0.004 | 0.041 | 0.037 | 0.100 | 0.082 |
-| Opamps, model / transistors | 32.07 / 32.07 | 38.78 / 38.66 | 26.51 / 26.51 | 29.97 / 29.98 | 32.07 / 32.45 | 32.07 / 31.49 |
-| Divider, model / transistors | 15.42 / 15.57 | 18.68 / 18.70 | 12.90 / 13.08 | 14.17 / 14.34 | 15.42 / 15.56 | 15.42 / 15.58 |
-| Resistors, model / transistors | 13.04 / 13.19 | 15.87 / 16.01 | 10.87 / 11.05 | 11.99 / 12.16 | 13.04 / 13.16 | 13.04 / 13.20 |
+| noise_error_db (limit 1.5) | 0.029 | 0.006 | 0.043 | 0.035 | 0.100 | 0.082 |
+| Opamp A, model / transistors | 22.89 / 22.90 | 27.65 / 27.64 | 18.92 / 18.92 | 21.40 / 21.40 | 22.89 / 23.07 | 22.89 / 22.53 |
+| Opamp B, model / transistors | 22.46 / 22.45 | 27.20 / 27.03 | 18.56 / 18.56 | 20.99 / 20.99 | 22.46 / 22.83 | 22.46 / 22.00 |
+| Divider, model / transistors | 15.42 / 15.57 | 18.69 / 18.70 | 12.90 / 13.08 | 14.17 / 14.34 | 15.42 / 15.56 | 15.42 / 15.58 |
+| Resistors, model / transistors | 13.05 / 13.19 | 15.87 / 16.01 | 10.87 / 11.05 | 12.00 / 12.16 | 13.05 / 13.17 | 13.05 / 13.20 |
 | Rest, transistors | 1.06 | 1.52 | 0.86 | 1.13 | 1.09 | 1.02 |
-| Noise at code 0, model | 42.77 | 51.77 | 35.45 | 39.80 | 42.77 | 42.77 |
+| group_opamp_a_error_db (limit 0.5) | 0.002 | 0.004 | 0.003 | 0.000 | 0.066 | 0.139 |
+| group_opamp_b_error_db (limit 0.5) | 0.003 | 0.055 | 0.002 | 0.000 | 0.141 | 0.179 |
+| group_divider_error_db (limit 0.5) | 0.083 | 0.005 | 0.123 | 0.103 | 0.079 | 0.088 |
+| group_resistors_error_db (limit 0.5) | 0.099 | 0.075 | 0.140 | 0.117 | 0.080 | 0.101 |
+| Noise at code 0, model | 42.77 | 51.78 | 35.44 | 39.81 | 42.77 | 42.77 |
 | inl_yield_pct (stretch, at least 95) | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| INL worst / p95 (LSB) | 0.775 / 0.624 | 0.889 / 0.729 | 0.726 / 0.567 | 0.792 / 0.634 | 0.775 / 0.624 | 0.747 / 0.592 |
-| DNL worst / p95 (LSB) | 0.503 / 0.353 | 0.523 / 0.361 | 0.497 / 0.348 | 0.507 / 0.353 | 0.503 / 0.353 | 0.462 / 0.312 |
+| INL worst / p95 (LSB) | 0.775 / 0.625 | 0.866 / 0.705 | 0.754 / 0.591 | 0.765 / 0.609 | 0.775 / 0.625 | 0.747 / 0.592 |
+| DNL worst / p95 (LSB) | 0.503 / 0.353 | 0.516 / 0.357 | 0.502 / 0.348 | 0.501 / 0.350 | 0.503 / 0.353 | 0.462 / 0.312 |
 | Unit (kOhm), sigma (%) | 20.00, 0.214 | 22.44, 0.215 | 17.84, 0.214 | 21.79, 0.214 | 20.00, 0.214 | 20.00, 0.188 |
 | Divider unit (Ohm), sigma (%) | 886.6, 0.465 | 987.7, 0.469 | 796.3, 0.462 | 965.0, 0.466 | 886.6, 0.465 | 886.6, 0.433 |
-| A and B at code 512, offset sigma (mV) | 0.10, 0.66, 0.20 | 0.20, 1.03, 0.19 | 0.05, 0.51, 0.20 | 0.21, 0.77, 0.21 | 0.10, 0.66, 0.20 | 0.10, 0.66, 0.23 |
-| S_A (mV/V), R_B (Ohm) | -1.27, 8.9 | -1.87, 17.1 | -1.05, 7.1 | -1.30, 8.2 | -1.27, 8.9 | -1.27, 8.9 |
+| A and B at code 512, offset sigma (mV) | 0.10, 0.66, 0.20 | 0.23, 1.03, 0.19 | 0.03, 0.51, 0.20 | 0.23, 0.77, 0.21 | 0.10, 0.66, 0.20 | 0.10, 0.66, 0.23 |
+| S_A (mV/V), R_B (Ohm) | -1.27, 8.9 | -1.81, 16.9 | -1.11, 7.1 | -1.23, 8.2 | -1.27, 8.9 | -1.27, 8.9 |
 | Opamp input noise A, B (nV/rtHz) | 16.89, 16.90 | 20.45, 20.53 | 13.94, 13.94 | 15.79, 15.80 | 16.89, 16.90 | 16.89, 16.90 |
+| I_L, A's and B's currents (uA) | 29.84, 23.30, 14.95 | 26.74, 22.19, 13.40 | 33.24, 24.57, 16.66 | 27.51, 22.46, 13.79 | 29.78, 23.48, 14.92 | 29.82, 23.31, 14.95 |
 | Switch (Ohm) | 50.3 | 88.8 | 34.9 | 87.6 | 50.3 | 50.3 |
 | R_F, R_INJ (kOhm) | 24.00, 9.231 | 26.92, 10.355 | 21.41, 8.234 | 26.14, 10.056 | 24.00, 9.231 | 24.00, 9.231 |
-| Nominal code 0, code 1023 (V) | 0.1913, 0.9040 | 0.1954, 0.9108 | 0.1886, 0.8974 | 0.1935, 0.9089 | 0.1913, 0.9040 | 0.1913, 0.9040 |
-| CPU seconds | 42 | 35 | 37 | 48 | 40 | 41 |
+| Nominal code 0, code 1023 (V) | 0.1913, 0.9040 | 0.1954, 0.9110 | 0.1887, 0.8973 | 0.1935, 0.9091 | 0.1913, 0.9040 | 0.1913, 0.9040 |
+| CPU seconds | 29 | 27 | 26 | 45 | 32 | 32 |
 
 The corner runs and sample 1 share seed 1, so their unit and offset spreads are the same draws. In the samples the whole DAC is one mismatch draw, while `nominal.sp` runs on the nominal sections, so the nominal inputs equal those of typical.
 
-The model lands within 0.1 dB of the transistors at every corner and sample, and each group within 2 % at the corners. Over the 1000 draws the worst INL stays under 0.9 LSB at every corner, so every draw meets 1 LSB. The full ramp on transistors and its comparison with the model's nominal ramp are in doc/ramp.md.
+The model lands within 0.1 dB of the transistors in total at every corner and sample, and every group within 0.18 dB. Opamp A and B agree within 0.06 dB at the corners. The divider and the resistors read 0.1 to 1.6 % below the transistors at every corner. In the samples the opamps move by up to 0.18 dB, because the whole DAC then carries one mismatch draw of each opamp and the model the nominal one. Over the 1000 draws the worst INL stays under 0.9 LSB at every corner, so every draw meets 1 LSB. The full ramp on transistors and its comparison with the model's nominal ramp are in doc/ramp.md.
+
+Against the runs made while A's feedback deck still used the plan's R_F, R_INJ and a fixed 29.6 uA, S_A moved from -1.87 to -1.81 mV/V at slow and from -1.30 to -1.23 mV/V at slow_cold, and R_B from 17.1 to 16.9 Ohm at slow. Code 1023 of the nominal ramp moved by at most about 0.2 mV.
 
 ## Planted fault
 
-`tests/faults/rf_unit_left_out.patch` leaves one of the five parallel units of R_F out of the drawn core (`layout/core.py`), so the fault needs `build = "make layout"`. R_F rises from 1.2 to 1.25 units and the window widens by 4 %. In a copy of the tree with the patch applied and the core redrawn, `dac_span` (transistors, extracted faulty core, 1.08 V) gave:
+`tests/faults/rf_unit_left_out.patch` leaves one of the five parallel units of R_F out of the drawn core (`layout/core.py`), so the fault needs `build = "make layout"`. R_F rises from 1.2 to 1.25 units and the window widens by 4 %. The patch was applied with `patch -p1` to a copy of the tree, the core redrawn with `make layout` there, and `dac_span` and `model` run at each corner with `signoff sim` (extracted faulty core). `dac_span` runs at 1.08 V and the model at the corner's own supply.
 
-| Corner | Output at code 1023 (row `output_high`, at most 0.93 V) |
-|---|---|
-| typical | 0.931 V, missed |
-| slow | 0.938 V, missed |
-| fast | 0.924 V, met |
-| slow_cold | 0.936 V, missed |
+| Corner | `dac_span` code 1023 (row `output_high`, at most 0.93 V) | Model R_F, clean / faulty (kOhm) | Model nominal code 1023, clean / faulty (V) |
+|---|---|---|---|
+| typical | 0.931 V, missed | 24.00 / 25.00 | 0.9040 / 0.9311 |
+| slow | 0.938 V, missed | 26.92 / 28.05 | 0.9110 / 0.9382 |
+| fast | 0.924 V, met | 21.41 / 22.30 | 0.8973 / 0.9242 |
+| slow_cold | 0.936 V, missed | 26.14 / 27.23 | 0.9091 / 0.9364 |
 
-The model on the same copy at typical read R_F as 25.00 kOhm (24.00 on the clean core) and put its nominal code 1023 27 mV higher, while R_INJ stayed at 9.231 kOhm. These runs were made before the model took the opamps' errors as lines, which moves code 1023 by about 1 mV and leaves R_F as it is.
+The model reads R_F 4.2 % high at every corner and puts code 1023 27 mV higher, while R_INJ stays at its clean value (9.231 kOhm at typical). At slow and slow_cold, where the model runs at the same 1.08 V as `dac_span`, its faulty code 1023 lies within 0.2 mV of the transistors'. Because A's feedback deck is now built from the drawn R_F, the fault also reaches A's error line, whose upper point moved from 0.899 V to 0.926 V at typical. Every group still agreed within 0.14 dB on the faulty core (0.098 dB for the resistors at typical), since the model reads the same netlist as the transistors.
 
 ## Run time
 
-A run of the bench took 35 to 48 CPU-seconds on one thread in the CI run. At typical the whole DAC's `.noise` takes about 10 s, `spread.sp` 6 s and `nominal.sp`, with its five opamps in feedback and buffer, about 15 s, and the model with its readings about 5 s. Grouping the per-generator noise totals took 74 s on its own until `measure/noise.py` searched them by sorting (doc/notes/model-noise-share-time.md).
+A run of the bench took 26 to 45 CPU-seconds on one thread in the runs above, two at a time on a shared machine. Rerun one at a time, the decks of the typical run took 13.7 s for the whole DAC's operating point and `.noise`, 5.2 s for `spread.sp` and 2.7 s for `nominal.sp`, and the model with its readings takes about 6 s. The explicit operating point of the whole DAC, which the block decks need first, costs about 5 s of that, because `.noise` solves its own operating point again (8.4 s for `.noise` alone on the same netlist). Grouping the per-generator noise totals took 74 s on its own until `measure/noise.py` searched them by sorting (doc/notes/model-noise-share-time.md).
