@@ -62,7 +62,7 @@ def simulate(env):
 
     # The whole DAC first, because its currents set the block decks' operating points
     noise_log = blocks.run(folder, "dac_noise", blocks.dac_noise_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cell))
-    loads = blocks.currents(noise_log)
+    loads, common = blocks.currents(noise_log), blocks.common_mode(noise_log)
     transistors, transistor_groups = blocks.dac_noise(noise_log, folder, groups)
 
     # Block simulations
@@ -74,9 +74,10 @@ def simulate(env):
     feedback = {level: blocks.network_lines(core_lines, [networks["feedback"], networks["injection"]],
                                             {"vg": f"vg_{level}", "out": f"out_{level}", "vss": "0"}, level)
                 for level in ("low", "high")}
-    spread_log = blocks.run(folder, "spread", blocks.spread_deck(header, env["SIGNOFF_NETLIST"], sizes, loads))
+    spread_log = blocks.run(folder, "spread", blocks.spread_deck(header, env["SIGNOFF_NETLIST"], sizes, loads, common))
     nominal_log = blocks.run(folder, "nominal", blocks.nominal_deck(nominal_header, env["SIGNOFF_NETLIST"], sizes,
-                                                                      blocks.switch_lines(core_lines), feedback, loads))
+                                                                      blocks.switch_lines(core_lines), feedback, loads,
+                                                                      common))
 
     # Readings
     spread, offsets_a, offsets_b = blocks.spreads(spread_log, sizes)
@@ -92,10 +93,11 @@ def simulate(env):
                         unit_sigma=spread["core"][1], switch_ohm=switch_ohm, offset_a=offset_a, offset_b=offset_b,
                         offset_sigma=offset_sigma, opamp_a_noise=noise_a, opamp_b_noise=noise_b, parts=parts,
                         slope_a=slope_a, resistance_b=resistance_b)
-    return inputs, (units["divider"], spread["divider"][1]), transistors, transistor_groups, loads
+    operating = {**loads, "common": common}
+    return inputs, (units["divider"], spread["divider"][1]), transistors, transistor_groups, operating
 
 
-def evaluate(inputs, divider_unit, transistors, transistor_groups, loads):
+def evaluate(inputs, divider_unit, transistors, transistor_groups, operating):
     """The printed figures and the content of model.json."""
     groups, total = dac.output_noise(inputs, CODE)
     try:
@@ -134,9 +136,10 @@ def evaluate(inputs, divider_unit, transistors, transistor_groups, loads):
         "r_inj_kohm": inputs.parts["injection"].nominal() / 1e3,
         "divider_kohm": (inputs.parts["divider_top"].nominal() + inputs.parts["divider_bottom"].nominal()) / 1e3,
         "divider_source_kohm": inputs.divider_source_ohm() / 1e3,
-        "ladder_current_ua": loads["ladder"] * 1e6,
-        "opamp_a_current_ua": loads["opamp_a"] * 1e6,
-        "opamp_b_current_ua": loads["dump"] * 1e6,
+        "ladder_current_ua": operating["ladder"] * 1e6,
+        "opamp_a_current_ua": operating["opamp_a"] * 1e6,
+        "opamp_b_current_ua": operating["dump"] * 1e6,
+        "vp_v": operating["common"],
         "nominal_code0_v": ramp[0],
         "nominal_code1023_v": ramp[-1],
     }

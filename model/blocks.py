@@ -22,6 +22,7 @@ LEG_SWITCH = ("leg_u1", "vg", "sum_u1")
 # Code 0 steers every leg but the termination, which carries 1/1024 of the ladder current, into VG
 LOW_END_SHARE = 1023 / 1024
 CURRENT_RANGE = (1e-6, 1e-3)
+COMMON_RANGE = (0.1, 0.5)
 
 
 class BlockError(Exception):
@@ -194,11 +195,11 @@ def unit_prints(label, volts, count):
     return lines
 
 
-def spread_deck(header, netlist_path, sizes, loads):
+def spread_deck(header, netlist_path, sizes, loads, common):
     """Unit resistors of each size and OPAMPS unity-gain opamps, every one its own mismatch draw, in one operating point."""
     lines = ["* model: spread of the unit resistors and of the opamp offset", f".include {header}",
              f".include {netlist_path}", "", "vsupply vdd 0 dc {vdd}", "venable en 0 dc {vdd}",
-             "vbase base 0 dc 0.25", "vin in 0 dc 0.25", ""]
+             "vbase base 0 dc 0.25", f"vin in 0 dc {common:.6g}", ""]
     prints = []
     for label, size in sizes.items():
         lines += [f"* Units of {label}"] + unit_lines(label, size, SPREAD_BIAS[label], UNITS_PER_SIZE) + [""]
@@ -214,7 +215,7 @@ def spread_deck(header, netlist_path, sizes, loads):
     # Without a start at the input level, every stepping method missed the operating point at fast
     # with some loads, and the transient fallback took 40 s. The offset check still sees a buffer that
     # does not follow.
-    lines += [f".nodeset v(out_{j})=0.25" for j in range(OPAMPS)]
+    lines += [f".nodeset v(out_{j})={common:.6g}" for j in range(OPAMPS)]
     lines += ["", ".control", "set num_threads=1", "op"] + prints
     for j in range(OPAMPS):
         lines.append(f"let value = v(out_{j}) - v(in)")
@@ -223,11 +224,11 @@ def spread_deck(header, netlist_path, sizes, loads):
     return "\n".join(lines) + "\n"
 
 
-def nominal_deck(header, netlist_path, sizes, switch, feedback, loads):
+def nominal_deck(header, netlist_path, sizes, switch, feedback, loads, common):
     """Nominal unit resistors, the leg switch's on-resistance, each opamp's input noise and its errors at both ends of the window.
 
     feedback maps a label to the core's R_F and R_INJ devices as network_lines gives them,
-    between vg_<label>, out_<label> and ground. loads holds the whole DAC's currents.
+    between vg_<label>, out_<label> and ground. loads holds the whole DAC's currents, and common its VP.
     """
     lines = ["* model: nominal units, switch on-resistance, opamp input noise and errors", f".include {header}",
              f".include {netlist_path}", "", "vsupply vdd 0 dc {vdd}", "venable en 0 dc {vdd}",
@@ -237,15 +238,16 @@ def nominal_deck(header, netlist_path, sizes, switch, feedback, loads):
         lines += [f"* A unit of {label}"] + unit_lines(label, size, SPREAD_BIAS[label], 1) + [""]
         prints += unit_prints(label, SPREAD_BIAS[label], 1)
     lines += ["* Leg switch into VG, on, with 1 mV across it",
-              "vsw_vg sw_vg 0 dc 0.25", "vsw_leg sw_leg 0 dc 0.251", "vsw_gate sw_gate 0 dc {vdd}"] + switch + [""]
+              f"vsw_vg sw_vg 0 dc {common:.6g}", f"vsw_leg sw_leg 0 dc {common + 1e-3:.6g}", "vsw_gate sw_gate 0 dc {vdd}"]
+    lines += switch + [""]
     lines += ["* Opamps A and B as unity-gain buffers on one bias block, loaded as at code 512",
               "xbias ibias_a ibias_b en vdd 0 bias",
-              "vin_a in_a 0 dc 0.25 ac 1", "xa in_a out_a out_a ibias_a en vdd 0 opamp", "cload out_a 0 20p",
+              f"vin_a in_a 0 dc {common:.6g} ac 1", "xa in_a out_a out_a ibias_a en vdd 0 opamp", "cload out_a 0 20p",
               f"iload out_a 0 dc {loads['opamp_a']:.6g}",
-              "vin_b in_b 0 dc 0.25 ac 1", "xb in_b out_b out_b ibias_b en vdd 0 opamp",
+              f"vin_b in_b 0 dc {common:.6g} ac 1", "xb in_b out_b out_b ibias_b en vdd 0 opamp",
               f"idump vdd out_b dc {loads['dump']:.6g}", ""]
     lines += ["* Opamp A with the core's R_F and R_INJ at both ends of the window",
-              "xbias_a ibias_low ibias_high en vdd 0 bias", "vp_f vp_f 0 dc 0.25"]
+              "xbias_a ibias_low ibias_high en vdd 0 bias", f"vp_f vp_f 0 dc {common:.6g}"]
     for level, current in (("low", LOW_END_SHARE * loads["ladder"]), ("high", 0.0)):
         lines += [f"xa_{level} vp_f vg_{level} out_{level} ibias_{level} en vdd 0 opamp", *feedback[level],
                   f"rload_{level} out_{level} 0 50k", f"iladder_{level} 0 vg_{level} dc {current:.6g}"]
@@ -279,9 +281,18 @@ def dac_noise_deck(header, netlist_path, cell):
     lines += ["", ".control", "set num_threads=1", "op"]
     for name, source in (("ladder", "vmeter_ref"), ("dump", "vmeter_dump"), ("opamp_a", "vmeter_a")):
         lines += [f"let value = i(v.xdut.{source})", f'echo "current_{name} = $&value"']
+    lines += ["let value = v(xdut.meter_dump)", 'echo "level_vp = $&value"']
     lines += ["alter vref acmag = 1", "noise v(out) vref dec 20 100 100k 1000", "setplot noise2",
               "let value = onoise_total", 'echo "dac_noise_v = $&value"', "print all > noise_totals.txt", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def common_mode(text):
+    """VP of the whole DAC at code 512, in volts."""
+    value = read(text, "level_vp", 1)["level_vp"]
+    if not COMMON_RANGE[0] < value < COMMON_RANGE[1]:
+        raise BlockError(f"the whole DAC's VP sits at {value:.3g} V, out of range")
+    return value
 
 
 def currents(text):

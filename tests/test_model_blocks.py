@@ -297,19 +297,32 @@ def test_currents_garbled_or_out_of_range_fail(change):
         blocks.currents(CURRENTS.replace(*change))
 
 
-def test_decks_take_the_run_currents():
+def test_decks_take_the_run_operating_point():
     loads = {"ladder": 31.7e-6, "dump": 17.3e-6, "opamp_a": 26.1e-6}
     feedback = {level: [f"xrf_{level} vg_{level} out_{level} 0 rppd w=1u l=77.575u b=0"] for level in ("low", "high")}
     deck = blocks.nominal_deck("header.spice", "cells.spice", {"core": (1e-6, 77.575e-6)}, ["xsw_0 sw_vg sw_gate sw_leg 0 n"],
-                               feedback, loads)
+                               feedback, loads, 0.2531)
     assert "iload out_a 0 dc 2.61e-05" in deck and "idump vdd out_b dc 1.73e-05" in deck
     assert f"iladder_low 0 vg_low dc {31.7e-6 * 1023 / 1024:.6g}" in deck and "iladder_high 0 vg_high dc 0" in deck
     assert "ifull vdd out_full dc 3.17e-05" in deck
     assert "xrf_low vg_low out_low 0 rppd" in deck and "xrf_high vg_high out_high 0 rppd" in deck
-    spread = blocks.spread_deck("header.spice", "cells.spice", {"core": (1e-6, 77.575e-6)}, loads)
+    assert "vin_a in_a 0 dc 0.2531 ac 1" in deck and "vp_f vp_f 0 dc 0.2531" in deck and "vsw_leg sw_leg 0 dc 0.2541" in deck
+    spread = blocks.spread_deck("header.spice", "cells.spice", {"core": (1e-6, 77.575e-6)}, loads, 0.2531)
     assert spread.count("dc 2.61e-05") == spread.count("dc 1.73e-05") == blocks.OPAMPS // 2
+    assert "vin in 0 dc 0.2531" in spread and spread.count("=0.2531") == blocks.OPAMPS
     for value in ("29.6", "23e-06", "15e-06", "24000", "9230"):
         assert value not in deck and value not in spread
+
+
+@pytest.mark.parametrize("log, expected", [("level_vp = 0.2506\n", 0.2506), ("level_vp = 0.31\n", 0.31)])
+def test_common_mode_is_read(log, expected):
+    assert blocks.common_mode(log) == expected
+
+
+@pytest.mark.parametrize("log", ["", "level_vp = nan\n", "level_vp = 0.9\n", "level_vp = 0.01\n", "level_vp = 0.25 V\n"])
+def test_common_mode_missing_or_out_of_range_fails(log):
+    with pytest.raises(blocks.BlockError):
+        blocks.common_mode(log)
 
 
 CORE_NETWORKS = """.subckt core ref vg dump out vss
@@ -354,7 +367,7 @@ TRANSISTOR_GROUPS = {"opamp_a": 22.9e-6, "opamp_b": 22.4e-6, "divider": 15.6e-6,
 def test_bench_with_a_dead_or_missing_group_prints_no_figure(tmp_path, monkeypatch, capsys, change):
     from test_model_dac import inputs
     groups = {name: value for name, value in {**TRANSISTOR_GROUPS, **change}.items() if value is not None}
-    loads = {"ladder": 29.8e-6, "dump": 15.0e-6, "opamp_a": 23.3e-6}
+    loads = {"ladder": 29.8e-6, "dump": 15.0e-6, "opamp_a": 23.3e-6, "common": 0.2506}
     monkeypatch.setattr(bench, "simulate", lambda env: (inputs(), (886.0, 0.0046), 38e-6, groups, loads))
     for name, value in [("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
                         ("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_TEMP", 27), ("SIGNOFF_VREF", 0.9)]:

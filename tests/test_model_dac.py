@@ -64,7 +64,7 @@ def test_worst_draw_and_yield_in_both_orders(order):
 def test_bench_figures_from_known_inputs():
     corner = inputs()
     groups, total = dac.output_noise(corner, 512)
-    loads = {"ladder": 29.8e-6, "dump": 15.0e-6, "opamp_a": 23.3e-6}
+    loads = {"ladder": 29.8e-6, "dump": 15.0e-6, "opamp_a": 23.3e-6, "common": 0.2506}
     transistors = {**groups, "opamp_b": groups["opamp_b"] * 10 ** (0.2 / 20), "rest": 1e-6}
     figures, record = bench.evaluate(corner, (886.0, 0.004), total, transistors, loads)
     assert figures["noise_error_db"] == pytest.approx(0.0, abs=1e-9)
