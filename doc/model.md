@@ -64,23 +64,23 @@ Every input comes from the run's own corner. The decks are written into the run 
 
 | Input | Deck | How |
 |---|---|---|
-| Ladder current I_L, A's and B's output currents | `dac_noise.sp` | the whole DAC at code 512 with ammeters on the core's `ref` and `dump` ports and on A's output, in the deck's own copy of the top cell |
+| Ladder current I_L, A's and B's output currents, VP | `dac_noise.sp` | the whole DAC at code 512 with ammeters on the core's `ref` and `dump` ports and on A's output, in the deck's own copy of the top cell. VP is the voltage on the core's `dump` port |
 | Ladder unit R_U, divider unit | `nominal.sp` | one unit of each size found in the netlist's `core` and `cmdiv`, with 75 mV and 20 mV across it |
 | Unit sigma, divider sigma | `spread.sp` | 200 units of each size, each its own instance and mismatch draw, in one operating point |
 | R_F, R_INJ | netlist | the rppd network between `vg` and `out`, and between `vg` and `vss`, of the extracted core, each device at R_U |
 | R_TOP, R_BOT | netlist | the rppd networks `ref` to `vcmf` and `vcmf` to `vss` of `cmdiv` |
-| Switch on-resistance | `nominal.sp` | the devices between `leg_u1` and `vg`, copied from the extracted core, gate at VDD, 1 mV across |
-| Offset sigma of one opamp | `spread.sp` | 16 unity-gain opamps on 8 bias blocks. The even ones source A's current and the odd ones sink B's. The sigma is pooled about the means of the two halves |
-| V_OS,A, S_A | `nominal.sp` | A in its feedback network, made of the core's own R_F and R_INJ devices copied from the extracted netlist, with the fixture's 50 kOhm load. VG takes 1023/1024 of I_L (code 0, every leg but the termination) and then none (code 1023), so that OUT sits at both ends of the window. The straight line through the two values of VG − VP |
-| V_OS,B, R_B | `nominal.sp` | B as a buffer sinking no current and I_L. The straight line through the two errors |
-| e_A², e_B² | `nominal.sp` | A and B as unity-gain buffers on one bias block, loaded with A's and B's currents, `inoise_total` squared over 100 Hz to 100 kHz |
+| Switch on-resistance | `nominal.sp` | the devices between `leg_u1` and `vg`, copied from the extracted core, gate at VDD, source at VP, 1 mV across |
+| Offset sigma of one opamp | `spread.sp` | 16 unity-gain opamps on 8 bias blocks with their inputs at VP. The even ones source A's current and the odd ones sink B's. The sigma is pooled about the means of the two halves |
+| V_OS,A, S_A | `nominal.sp` | A in its feedback network with VP on its input, made of the core's own R_F and R_INJ devices copied from the extracted netlist, with the fixture's 50 kOhm load. VG takes 1023/1024 of I_L (code 0, every leg but the termination) and then none (code 1023), so that OUT sits at both ends of the window. The straight line through the two values of VG − VP |
+| V_OS,B, R_B | `nominal.sp` | B as a buffer at VP sinking no current and I_L. The straight line through the two errors |
+| e_A², e_B² | `nominal.sp` | A and B as unity-gain buffers at VP on one bias block, loaded with A's and B's currents, `inoise_total` squared over 100 Hz to 100 kHz |
 | T, V_REF | environment | `SIGNOFF_TEMP` and `SIGNOFF_VREF`. The 1 kOhm source is the fixture's |
 
-No deck holds an opamp size, a bias current or a resistor value of its own. At typical the whole DAC gives I_L = 29.84 uA, A sources 23.30 uA and B sinks 14.95 uA, and at slow 26.74, 22.19 and 13.40 uA. A resized opamp or a redrawn core therefore moves the block decks with it in the next run. The planted fault below shows this for R_F.
+No deck holds an opamp size, a bias current, a resistor value or a common-mode level of its own. At typical the whole DAC gives I_L = 29.84 uA, A sources 23.30 uA, B sinks 14.95 uA and VP sits at 0.2513 V, and at slow 26.74, 22.19 and 13.40 uA and 0.2532 V. A resized opamp or a redrawn core therefore moves the block decks with it in the next run. The planted fault below shows this for R_F.
 
 The netlist reading takes only what it looks for. The switch copy takes the devices with one end on `leg_u1` and the other on `vg`, and the R_F and R_INJ copy takes only rppd devices, so extra devices on `vg`, such as a dummy NMOS with its drain and source both on `vg`, are left out of both.
 
-At a corner run without samples the header names the kit's nominal library sections. `spread.sp` takes a copy of it with the same corner's `_mismatch` sections (`res_wcs` becomes `res_wcs_mismatch`, `mos_ss` becomes `mos_ss_mismatch`), so the sigma is simulated at every corner. A mismatch sample's header already names them, and there `nominal.sp` takes a copy switched back to the nominal sections, so that one draw of the opamps does not become the systematic error that all 1000 model draws share. The currents of a sample come from its own whole DAC, which moves them by under 0.8 % (29.78 against 29.84 uA at typical). The nominal values come from `nominal.sp` because the mean of the mismatch draws is not the nominal unit: 200 core units average 20014 Ohm against a nominal 20000 Ohm (model run at typical).
+At a corner run without samples the header names the kit's nominal library sections. `spread.sp` takes a copy of it with the same corner's `_mismatch` sections (`res_wcs` becomes `res_wcs_mismatch`, `mos_ss` becomes `mos_ss_mismatch`), so the sigma is simulated at every corner. A mismatch sample's header already names them, and there `nominal.sp` takes a copy switched back to the nominal sections, so that one draw of the opamps does not become the systematic error that all 1000 model draws share. The currents and VP of a sample come from its own whole DAC, which moves them by under 0.8 % (A's current 23.48 against 23.30 uA, VP 0.2520 against 0.2513 V at typical). The nominal values come from `nominal.sp` because the mean of the mismatch draws is not the nominal unit: 200 core units average 20014 Ohm against a nominal 20000 Ohm (model run at typical).
 
 `spread.sp` starts every buffer output at its input level with `.nodeset`, because at fast every stepping method missed that deck's operating point with some loads (doc/notes/model-spread-operating-point.md). A buffer that does not follow its input still fails the bench.
 
@@ -101,7 +101,7 @@ Every line is `name = number`. A failed ngspice run, an operating point that fel
 | `slope_a_mv_per_v`, `resistance_b_ohm` | S_A and R_B |
 | `opamp_a_noise_nv`, `opamp_b_noise_nv` | input noise averaged over the band, nV/rtHz |
 | `switch_ohm`, `r_f_kohm`, `r_inj_kohm`, `divider_kohm`, `divider_source_kohm` | the other resistances |
-| `ladder_current_ua`, `opamp_a_current_ua`, `opamp_b_current_ua` | I_L and the currents of A and B in the whole DAC at code 512 |
+| `ladder_current_ua`, `opamp_a_current_ua`, `opamp_b_current_ua`, `vp_v` | I_L, the currents of A and B, and VP in the whole DAC at code 512 |
 | `nominal_code0_v`, `nominal_code1023_v` | ends of the nominal ramp |
 | `cpu_s` | CPU seconds of the bench and its ngspice runs |
 
@@ -115,36 +115,37 @@ One run of bench `model` at each corner and at two mismatch samples of typical, 
 |---|---|---|---|---|---|---|
 | Noise, model (uVrms) | 37.90 | 45.88 | 31.41 | 35.26 | 37.90 | 37.90 |
 | Noise, transistors (uVrms) | 38.03 | 45.85 | 31.57 | 35.40 | 38.34 | 37.54 |
-| noise_error_db (limit 1.5) | 0.029 | 0.006 | 0.043 | 0.035 | 0.100 | 0.082 |
-| Opamp A, model / transistors | 22.89 / 22.90 | 27.65 / 27.64 | 18.92 / 18.92 | 21.40 / 21.40 | 22.89 / 23.07 | 22.89 / 22.53 |
-| Opamp B, model / transistors | 22.46 / 22.45 | 27.20 / 27.03 | 18.56 / 18.56 | 20.99 / 20.99 | 22.46 / 22.83 | 22.46 / 22.00 |
+| noise_error_db (limit 1.5) | 0.029 | 0.005 | 0.043 | 0.035 | 0.100 | 0.082 |
+| Opamp A, model / transistors | 22.89 / 22.90 | 27.65 / 27.64 | 18.91 / 18.92 | 21.40 / 21.40 | 22.89 / 23.07 | 22.89 / 22.53 |
+| Opamp B, model / transistors | 22.46 / 22.45 | 27.18 / 27.02 | 18.56 / 18.56 | 20.99 / 20.99 | 22.46 / 22.83 | 22.46 / 22.00 |
 | Divider, model / transistors | 15.42 / 15.57 | 18.69 / 18.70 | 12.90 / 13.08 | 14.17 / 14.34 | 15.42 / 15.56 | 15.42 / 15.58 |
-| Resistors, model / transistors | 13.05 / 13.19 | 15.87 / 16.01 | 10.87 / 11.05 | 12.00 / 12.16 | 13.05 / 13.17 | 13.05 / 13.20 |
+| Resistors, model / transistors | 13.04 / 13.19 | 15.87 / 16.01 | 10.87 / 11.05 | 12.00 / 12.16 | 13.04 / 13.16 | 13.04 / 13.20 |
 | Rest, transistors | 1.06 | 1.52 | 0.86 | 1.13 | 1.09 | 1.02 |
-| group_opamp_a_error_db (limit 0.5) | 0.002 | 0.004 | 0.003 | 0.000 | 0.066 | 0.139 |
-| group_opamp_b_error_db (limit 0.5) | 0.003 | 0.055 | 0.002 | 0.000 | 0.141 | 0.179 |
-| group_divider_error_db (limit 0.5) | 0.083 | 0.005 | 0.123 | 0.103 | 0.079 | 0.088 |
-| group_resistors_error_db (limit 0.5) | 0.099 | 0.075 | 0.140 | 0.117 | 0.080 | 0.101 |
-| Noise at code 0, model | 42.77 | 51.78 | 35.44 | 39.81 | 42.77 | 42.77 |
+| group_opamp_a_error_db (limit 0.5) | 0.002 | 0.003 | 0.003 | 0.000 | 0.067 | 0.139 |
+| group_opamp_b_error_db (limit 0.5) | 0.003 | 0.050 | 0.002 | 0.000 | 0.141 | 0.179 |
+| group_divider_error_db (limit 0.5) | 0.083 | 0.003 | 0.123 | 0.103 | 0.079 | 0.088 |
+| group_resistors_error_db (limit 0.5) | 0.099 | 0.073 | 0.140 | 0.118 | 0.080 | 0.101 |
+| Noise at code 0, model | 42.77 | 51.77 | 35.44 | 39.81 | 42.77 | 42.77 |
 | inl_yield_pct (stretch, at least 95) | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| INL worst / p95 (LSB) | 0.775 / 0.625 | 0.866 / 0.705 | 0.754 / 0.591 | 0.765 / 0.609 | 0.775 / 0.625 | 0.747 / 0.592 |
-| DNL worst / p95 (LSB) | 0.503 / 0.353 | 0.516 / 0.357 | 0.502 / 0.348 | 0.501 / 0.350 | 0.503 / 0.353 | 0.462 / 0.312 |
+| INL worst / p95 (LSB) | 0.775 / 0.625 | 0.862 / 0.701 | 0.754 / 0.591 | 0.768 / 0.611 | 0.775 / 0.624 | 0.747 / 0.592 |
+| DNL worst / p95 (LSB) | 0.503 / 0.353 | 0.517 / 0.358 | 0.502 / 0.348 | 0.502 / 0.350 | 0.503 / 0.353 | 0.462 / 0.312 |
 | Unit (kOhm), sigma (%) | 20.00, 0.214 | 22.44, 0.215 | 17.84, 0.214 | 21.79, 0.214 | 20.00, 0.214 | 20.00, 0.188 |
 | Divider unit (Ohm), sigma (%) | 886.6, 0.465 | 987.7, 0.469 | 796.3, 0.462 | 965.0, 0.466 | 886.6, 0.465 | 886.6, 0.433 |
-| A and B at code 512, offset sigma (mV) | 0.10, 0.66, 0.20 | 0.23, 1.03, 0.19 | 0.03, 0.51, 0.20 | 0.23, 0.77, 0.21 | 0.10, 0.66, 0.20 | 0.10, 0.66, 0.23 |
-| S_A (mV/V), R_B (Ohm) | -1.27, 8.9 | -1.81, 16.9 | -1.11, 7.1 | -1.23, 8.2 | -1.27, 8.9 | -1.27, 8.9 |
-| Opamp input noise A, B (nV/rtHz) | 16.89, 16.90 | 20.45, 20.53 | 13.94, 13.94 | 15.79, 15.80 | 16.89, 16.90 | 16.89, 16.90 |
+| A and B at code 512, offset sigma (mV) | 0.10, 0.66, 0.20 | 0.22, 1.01, 0.19 | 0.03, 0.51, 0.20 | 0.23, 0.77, 0.21 | 0.10, 0.66, 0.20 | 0.10, 0.66, 0.23 |
+| S_A (mV/V), R_B (Ohm) | -1.27, 8.9 | -1.77, 16.2 | -1.11, 7.1 | -1.23, 8.2 | -1.27, 8.9 | -1.27, 8.9 |
+| Opamp input noise A, B (nV/rtHz) | 16.89, 16.90 | 20.45, 20.51 | 13.94, 13.94 | 15.79, 15.80 | 16.89, 16.90 | 16.89, 16.90 |
 | I_L, A's and B's currents (uA) | 29.84, 23.30, 14.95 | 26.74, 22.19, 13.40 | 33.24, 24.57, 16.66 | 27.51, 22.46, 13.79 | 29.78, 23.48, 14.92 | 29.82, 23.31, 14.95 |
-| Switch (Ohm) | 50.3 | 88.8 | 34.9 | 87.6 | 50.3 | 50.3 |
+| VP (V) | 0.2513 | 0.2532 | 0.2495 | 0.2526 | 0.2520 | 0.2513 |
+| Switch (Ohm) | 50.4 | 89.9 | 34.9 | 88.9 | 50.5 | 50.4 |
 | R_F, R_INJ (kOhm) | 24.00, 9.231 | 26.92, 10.355 | 21.41, 8.234 | 26.14, 10.056 | 24.00, 9.231 | 24.00, 9.231 |
-| Nominal code 0, code 1023 (V) | 0.1913, 0.9040 | 0.1954, 0.9110 | 0.1887, 0.8973 | 0.1935, 0.9091 | 0.1913, 0.9040 | 0.1913, 0.9040 |
-| CPU seconds | 29 | 27 | 26 | 45 | 32 | 32 |
+| Nominal code 0, code 1023 (V) | 0.1912, 0.9040 | 0.1952, 0.9109 | 0.1887, 0.8973 | 0.1935, 0.9091 | 0.1912, 0.9040 | 0.1912, 0.9040 |
+| CPU seconds | 30 | 26 | 30 | 43 | 28 | 32 |
 
-The corner runs and sample 1 share seed 1, so their unit and offset spreads are the same draws. In the samples the whole DAC is one mismatch draw, while `nominal.sp` runs on the nominal sections, so the nominal inputs equal those of typical.
+The corner runs and sample 1 share seed 1, so their unit and offset spreads are the same draws. In the samples the whole DAC is one mismatch draw, while `nominal.sp` runs on the nominal sections. The nominal inputs therefore stay those of typical, apart from the small moves of the sample's own currents and VP (switch 50.5 against 50.4 Ohm in sample 1).
 
-The model lands within 0.1 dB of the transistors in total at every corner and sample, and every group within 0.18 dB. Opamp A and B agree within 0.06 dB at the corners. The divider and the resistors read 0.1 to 1.6 % below the transistors at every corner. In the samples the opamps move by up to 0.18 dB, because the whole DAC then carries one mismatch draw of each opamp and the model the nominal one. Over the 1000 draws the worst INL stays under 0.9 LSB at every corner, so every draw meets 1 LSB. The full ramp on transistors and its comparison with the model's nominal ramp are in doc/ramp.md.
+The model lands within 0.1 dB of the transistors in total at every corner and sample (0.100 dB at worst, in sample 1), and every group within 0.18 dB. Opamp A and B agree within 0.06 dB at the corners. The divider and the resistors read 0.04 to 1.6 % below the transistors at every corner. In the samples the opamps move by up to 0.18 dB, because the whole DAC then carries one mismatch draw of each opamp and the model the nominal one. Over the 1000 draws the worst INL stays under 0.9 LSB at every corner, so every draw meets 1 LSB. The full ramp on transistors and its comparison with the model's nominal ramp are in doc/ramp.md.
 
-Against the runs made while A's feedback deck still used the plan's R_F, R_INJ and a fixed 29.6 uA, S_A moved from -1.87 to -1.81 mV/V at slow and from -1.30 to -1.23 mV/V at slow_cold, and R_B from 17.1 to 16.9 Ohm at slow. Code 1023 of the nominal ramp moved by at most about 0.2 mV.
+Against the runs made while the block decks still used the plan's R_F, R_INJ, a fixed 29.6 uA, 23 uA and 15 uA and a 0.25 V common mode, S_A moved from -1.87 to -1.77 mV/V at slow and from -1.30 to -1.23 mV/V at slow_cold, R_B from 17.1 to 16.2 Ohm at slow, and the switch from 88.8 to 89.9 Ohm at slow. Code 1023 of the nominal ramp moved by at most about 0.2 mV.
 
 ## Planted fault
 
@@ -153,12 +154,12 @@ Against the runs made while A's feedback deck still used the plan's R_F, R_INJ a
 | Corner | `dac_span` code 1023 (row `output_high`, at most 0.93 V) | Model R_F, clean / faulty (kOhm) | Model nominal code 1023, clean / faulty (V) |
 |---|---|---|---|
 | typical | 0.931 V, missed | 24.00 / 25.00 | 0.9040 / 0.9311 |
-| slow | 0.938 V, missed | 26.92 / 28.05 | 0.9110 / 0.9382 |
+| slow | 0.938 V, missed | 26.92 / 28.05 | 0.9109 / 0.9381 |
 | fast | 0.924 V, met | 21.41 / 22.30 | 0.8973 / 0.9242 |
-| slow_cold | 0.936 V, missed | 26.14 / 27.23 | 0.9091 / 0.9364 |
+| slow_cold | 0.936 V, missed | 26.14 / 27.23 | 0.9091 / 0.9363 |
 
-The model reads R_F 4.2 % high at every corner and puts code 1023 27 mV higher, while R_INJ stays at its clean value (9.231 kOhm at typical). At slow and slow_cold, where the model runs at the same 1.08 V as `dac_span`, its faulty code 1023 lies within 0.2 mV of the transistors'. Because A's feedback deck is now built from the drawn R_F, the fault also reaches A's error line, whose upper point moved from 0.899 V to 0.926 V at typical. Every group still agreed within 0.14 dB on the faulty core (0.098 dB for the resistors at typical), since the model reads the same netlist as the transistors.
+The model reads R_F 4.2 % high at every corner and puts code 1023 27 mV higher, while R_INJ stays at its clean value (9.231 kOhm at typical). At slow and slow_cold, where the model runs at the same 1.08 V as `dac_span`, its faulty code 1023 lies within 0.1 mV of the transistors'. Because A's feedback deck is built from the drawn R_F, the fault also reaches A's error line, whose upper point moved from 0.904 V to 0.931 V at typical. Every group still agreed within 0.14 dB on the faulty core (0.098 dB for the resistors at typical), since the model reads the same netlist as the transistors.
 
 ## Run time
 
-A run of the bench took 26 to 45 CPU-seconds on one thread in the runs above, two at a time on a shared machine. Rerun one at a time, the decks of the typical run took 13.7 s for the whole DAC's operating point and `.noise`, 5.2 s for `spread.sp` and 2.7 s for `nominal.sp`, and the model with its readings takes about 6 s. The explicit operating point of the whole DAC, which the block decks need first, costs about 5 s of that, because `.noise` solves its own operating point again (8.4 s for `.noise` alone on the same netlist). Grouping the per-generator noise totals took 74 s on its own until `measure/noise.py` searched them by sorting (doc/notes/model-noise-share-time.md).
+A run of the bench took 26 to 43 CPU-seconds on one thread in the runs above, two at a time on a shared machine. Rerun one at a time, the decks of the typical run took 13.7 s for the whole DAC's operating point and `.noise`, 5.2 s for `spread.sp` and 2.7 s for `nominal.sp`, and the model with its readings takes about 6 s. The explicit operating point of the whole DAC, which the block decks need first, costs about 5 s of that, because `.noise` solves its own operating point again (8.4 s for `.noise` alone on the same netlist). Grouping the per-generator noise totals took 74 s on its own until `measure/noise.py` searched them by sorting (doc/notes/model-noise-share-time.md).
