@@ -58,13 +58,13 @@ def block_shares(text):
     return {block: math.sqrt(value) for block, value in power.items()}
 
 
-def group_shares(text, groups, top="xdut", outside="bench"):
+def group_shares(text, groups, top="xdut", outside="bench", required=None):
     """{group: integrated output noise in V} by instance of the top cell.
 
-    groups maps every instance of the top cell to its group. Generators outside the top
-    cell fall into the group outside. A generator under an instance that groups does not
-    name fails, and so does a group whose noise is zero, so that a renamed or added block
-    can never read as a group without noise.
+    groups maps every instance of the top cell to its group, and generators outside the top
+    cell fall into the group outside. A generator under an instance that groups does not name
+    fails, and so does a required group (by default every group named) whose noise is zero,
+    so that a renamed or added block can never pass as a group without noise.
     """
     if not groups:
         raise MeasureError("no instance groups given")
@@ -80,7 +80,7 @@ def group_shares(text, groups, top="xdut", outside="bench"):
         else:
             group = outside
         power[group] = power.get(group, 0.0) + value
-    for group in sorted(set(groups.values())):
+    for group in sorted(set(groups.values()) if required is None else required):
         if not power.get(group, 0.0) > 0:
             raise MeasureError(f"group {group} has no noise")
     return {group: math.sqrt(value) for group, value in power.items()}

@@ -401,7 +401,7 @@ def dac_noise(text, folder, groups):
     if missing:
         raise BlockError(f"no instance of group {', '.join(sorted(missing))}")
     try:
-        found = noise_shares.group_shares(path.read_text(errors="replace"), groups, outside="rest")
+        found = noise_shares.group_shares(path.read_text(errors="replace"), groups, outside="rest", required=GROUPS)
     except MeasureError as error:
         raise BlockError(str(error)) from None
     summed = math.sqrt(sum(value**2 for value in found.values()))

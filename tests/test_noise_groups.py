@@ -61,6 +61,16 @@ def test_group_without_noise_fails():
         noise.group_shares(totals(), {})
 
 
+def test_only_required_groups_must_make_noise():
+    quiet = {**GENERATORS, "n.xdut.xbias.xm1.nsg13_lv_nmos": 0.0}
+    found = noise.group_shares(written(quiet), GROUPS, required=["opamp_a", "opamp_b", "divider", "resistors"])
+    assert found["rest"] == 0.0 and found["divider"] == pytest.approx(6e-6)
+    with pytest.raises(MeasureError, match="rest"):
+        noise.group_shares(written(quiet), GROUPS)
+    with pytest.raises(MeasureError, match="spare"):
+        noise.group_shares(written(quiet), GROUPS, required=["spare"])
+
+
 def test_garbled_totals_fail():
     with pytest.raises(MeasureError):
         noise.group_shares(totals().replace("= 6.0000000e-06", "= nan"), GROUPS)
