@@ -1,6 +1,6 @@
 """Bench post-processing: reads a run folder and prints 'name = value' lines.
 
-    python3 -m measure.post function|static|core|settling|loop|noise|wakeup [FOLDER]
+    python3 -m measure.post function|static|core|settling|loop|noise|wakeup|carry [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled reading exits non-zero.
 """
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from . import loop, noise, settling, transfer
+from . import carry, loop, noise, settling, transfer
 from .readings import MeasureError, check_operating_points, code_outputs, columns, figures, log_text
 
 
@@ -83,12 +83,24 @@ def wakeup(folder):
     yield "wake_us", max(supply, enable) * 1e6
 
 
+def carry_glitch(folder):
+    changes, end = carry.edges(log_text(folder))
+    wave = columns(Path(folder) / "carry.txt", 2)
+    found, unit = carry.glitches(wave[:, 0], wave[:, 1], changes, end)
+    yield "lsb_mv", unit * 1e3
+    for (start, code), (peak, impulse) in found.items():
+        yield f"peak_c{start}_c{code}_lsb", peak
+        yield f"impulse_c{start}_c{code}_nvs", impulse * 1e9
+    yield "glitch_peak_lsb", max(peak for peak, _ in found.values())
+    yield "glitch_impulse_nvs", max(impulse for _, impulse in found.values()) * 1e9
+
+
 def noise_shares(folder):
     for block, volts in sorted(noise.block_shares(log_text(folder, "noise_totals.txt")).items()):
         yield f"{block}_share_uvrms", volts * 1e6
 
 
-KINDS = {"function": function, "static": static, "core": core_static, "settling": settling_times, "loop": loops, "noise": noise_shares, "wakeup": wakeup}
+KINDS = {"function": function, "static": static, "core": core_static, "settling": settling_times, "loop": loops, "noise": noise_shares, "wakeup": wakeup, "carry": carry_glitch}
 
 
 def main(argv):
