@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""twigdac core layout: the rppd ladder with R_F and R_INJ, the 29 leg switches and C_F, from the kit's PCells."""
+"""twigdac core layout: the rppd ladder with R_F and R_INJ, the 29 leg switches with their charge dummies and C_F, from the kit's PCells."""
 
 import argparse
 import os
@@ -69,6 +69,12 @@ SOURCES = [0.07, 1.09, 2.11]         # Metal1 strips, 0.16 wide, 5 um high
 DRAINS = [0.58, 1.60]
 PAIR_GAP = 1.2
 DUMMY_GAP = 4.1
+CHARGE_DUMMY = {"w": "11u", "l": "0.13u", "ng": "2"}
+CHARGE_DUMMY_WIDTH = 1.32
+CHARGE_DUMMY_Y = SWITCH_Y - 0.5     # its 5.5 um fingers end level with the switches, clear of the drain bars
+CHARGE_DUMMY_FINGERS = [0.34, 0.85]
+CHARGE_DUMMY_STRIPS = [0.07, 0.58, 1.09]
+CHARGE_DUMMY_GAP = 0.45
 VG_BUS = (SWITCH_Y - 1.5, SWITCH_Y + 2.4)
 DUMP_BUS = (SWITCH_Y + 3.0, SWITCH_Y + 6.9)
 SOURCE_VIAS = {"vg": (0.3, 2.2), "dump": (3.1, 4.8)}   # along the source strips, above SWITCH_Y
@@ -362,6 +368,25 @@ class Core:
         for strip in DRAINS:
             self.box("Metal1", x + strip, SWITCH_Y + 5.0, x + strip + 0.16, SWITCH_Y + DRAIN_BAR[1])
 
+    def charge_dummy(self, x, bus, joined):
+        """A half-size switch with drain and source on bus, its gate joined on Metal1 to the switch whose gate strap starts at joined."""
+        y = CHARGE_DUMMY_Y
+        self.place("nmos", CHARGE_DUMMY, x, y)
+        fingers = [x + finger for finger in CHARGE_DUMMY_FINGERS]
+        self.box("GatPoly", fingers[0] - 0.1, y - 0.70, fingers[-1] + 0.23, y - 0.18)
+        for finger in fingers:
+            self.box("Cont", finger - 0.015, y - 0.52, finger + 0.145, y - 0.36)
+        self.box("Metal1", fingers[0] - 0.1, y - 1.1, fingers[-1] + 0.23, y - 0.31)
+        self.box("Metal1", min(fingers[0], joined) - 0.1, SWITCH_Y - 1.1, max(fingers[-1], joined) + 0.23, y - 0.31)
+        low, high = (SWITCH_Y + offset for offset in SOURCE_VIAS[bus])
+        for strip in CHARGE_DUMMY_STRIPS:
+            centre = x + strip + 0.08
+            area = db.DBox(centre - 0.145, low, centre + 0.145, high)
+            for layer in ("Metal1", "Metal2", "Metal3"):
+                self.box(layer, area.left, area.bottom, area.right, area.top)
+            for layer in ("Via1", "Via2", "Via3"):
+                self.vias(layer, area)
+
     def draw_switches(self):
         xs = []
         for leg, (end, cross, side) in LEGS.items():
@@ -370,6 +395,10 @@ class Core:
             if leg != "term":
                 self.switch(sum_x, f"sum_{leg}", "vg")
                 self.taps["vg"].append((sum_x + SWITCH_WIDTH / 2, leg))
+
+                # Charge dummies outside the pair: on DUMP gated by sum, on VG gated by dump
+                self.charge_dummy(sum_x - CHARGE_DUMMY_GAP - CHARGE_DUMMY_WIDTH, "dump", sum_x + FINGERS[-1])
+                self.charge_dummy(dump_x + SWITCH_WIDTH + CHARGE_DUMMY_GAP, "vg", dump_x + FINGERS[0])
             self.switch(dump_x, "term" if leg == "term" else f"dump_{leg}", "dump")
             self.taps["dump"].append((dump_x + SWITCH_WIDTH / 2, leg))
             first = sum_x + DRAINS[0] if leg != "term" else middle - VERTICAL / 2 - 0.2

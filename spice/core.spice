@@ -216,6 +216,42 @@ xm_dump_b1 leg_b1 dump_b1 dump vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.
 xm_sum_b0 leg_b0 sum_b0 vg vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 xm_dump_b0 leg_b0 dump_b0 dump vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 
+* Charge dummies
+* Each leg has a switch on VG driven by its dump gate and one on DUMP driven by its sum gate,
+* with drain and source on the same node, so every gate edge at a switch meets the opposite
+* edge at a dummy on the same node and the charge of the moving legs stays off OUT. A dummy
+* takes all its charge from one node, so it is about half a switch. 11 um rather than 10 um,
+* because the extracted dummies at 10 um left 7 fC at a carry (doc/notes/carry-glitch.md).
+* The gate leakage into VG and DUMP no longer depends on the code either.
+xm_dummy_vg_u1 vg dump_u1 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_u1 dump sum_u1 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_u2 vg dump_u2 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_u2 dump sum_u2 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_u3 vg dump_u3 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_u3 dump sum_u3 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_u4 vg dump_u4 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_u4 dump sum_u4 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_u5 vg dump_u5 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_u5 dump sum_u5 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_u6 vg dump_u6 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_u6 dump sum_u6 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_u7 vg dump_u7 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_u7 dump sum_u7 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_b6 vg dump_b6 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_b6 dump sum_b6 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_b5 vg dump_b5 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_b5 dump sum_b5 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_b4 vg dump_b4 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_b4 dump sum_b4 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_b3 vg dump_b3 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_b3 dump sum_b3 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_b2 vg dump_b2 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_b2 dump sum_b2 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_b1 vg dump_b1 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_b1 dump sum_b1 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_vg_b0 vg dump_b0 vg vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+xm_dummy_dump_b0 dump sum_b0 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+
 * Termination switch, a copy of the leg switch
 xm_term leg_term term dump vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 

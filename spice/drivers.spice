@@ -14,81 +14,112 @@ xdecoder en enable d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 
 * Termination
 xterm_n term_n enable vdd vss sg13g2_inv_1
-xterm term term_n vdd vss sg13g2_inv_2 $ same drive as the leg gates
+xterm term term_n vdd vss sg13g2_inv_2 $ never moves while EN is high, so no edge resistor
 
 * Gate pairs
-* The two halves of a pair are cross-coupled, so a switch turns off only after its
-* partner has turned on and the leg is never left open while EN is high. The inv_2
-* at the end drives a switch gate and its rail, about 45 fF.
+* The two halves of a pair are cross-coupled, so the inverter of the switch that turns
+* off starts only after its partner's has started and both selects can't open a leg for
+* long. Each inv_2 drives a switch gate, a charge dummy in the core and the rail through
+* 39 kOhm of rhigh, which stretches the gate edge to about 3 ns. With the bare inv_2
+* edges (0.1 ns) the gate spikes on VG and DUMP pushed charge through the legs that were
+* switching, and the charge dummies could not cancel that (doc/notes/carry-glitch.md).
 xpair_dump_u1 dump_u1_n dump_select_u1 sum_u1_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_u1 sum_u1_n sum_select_u1 dump_u1_n enable vdd vss sg13g2_o21ai_1
-xout_dump_u1 dump_u1 dump_u1_n vdd vss sg13g2_inv_2
-xout_sum_u1 sum_u1 sum_u1_n vdd vss sg13g2_inv_2
+xout_dump_u1 dump_u1_drive dump_u1_n vdd vss sg13g2_inv_2
+xr_edge_dump_u1 dump_u1_drive dump_u1 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_u1 sum_u1_drive sum_u1_n vdd vss sg13g2_inv_2
+xr_edge_sum_u1 sum_u1_drive sum_u1 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_u2 dump_u2_n dump_select_u2 sum_u2_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_u2 sum_u2_n sum_select_u2 dump_u2_n enable vdd vss sg13g2_o21ai_1
-xout_dump_u2 dump_u2 dump_u2_n vdd vss sg13g2_inv_2
-xout_sum_u2 sum_u2 sum_u2_n vdd vss sg13g2_inv_2
+xout_dump_u2 dump_u2_drive dump_u2_n vdd vss sg13g2_inv_2
+xr_edge_dump_u2 dump_u2_drive dump_u2 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_u2 sum_u2_drive sum_u2_n vdd vss sg13g2_inv_2
+xr_edge_sum_u2 sum_u2_drive sum_u2 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_u3 dump_u3_n dump_select_u3 sum_u3_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_u3 sum_u3_n sum_select_u3 dump_u3_n enable vdd vss sg13g2_o21ai_1
-xout_dump_u3 dump_u3 dump_u3_n vdd vss sg13g2_inv_2
-xout_sum_u3 sum_u3 sum_u3_n vdd vss sg13g2_inv_2
+xout_dump_u3 dump_u3_drive dump_u3_n vdd vss sg13g2_inv_2
+xr_edge_dump_u3 dump_u3_drive dump_u3 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_u3 sum_u3_drive sum_u3_n vdd vss sg13g2_inv_2
+xr_edge_sum_u3 sum_u3_drive sum_u3 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_u4 dump_u4_n dump_select_u4 sum_u4_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_u4 sum_u4_n sum_select_u4 dump_u4_n enable vdd vss sg13g2_o21ai_1
-xout_dump_u4 dump_u4 dump_u4_n vdd vss sg13g2_inv_2
-xout_sum_u4 sum_u4 sum_u4_n vdd vss sg13g2_inv_2
+xout_dump_u4 dump_u4_drive dump_u4_n vdd vss sg13g2_inv_2
+xr_edge_dump_u4 dump_u4_drive dump_u4 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_u4 sum_u4_drive sum_u4_n vdd vss sg13g2_inv_2
+xr_edge_sum_u4 sum_u4_drive sum_u4 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_u5 dump_u5_n dump_select_u5 sum_u5_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_u5 sum_u5_n sum_select_u5 dump_u5_n enable vdd vss sg13g2_o21ai_1
-xout_dump_u5 dump_u5 dump_u5_n vdd vss sg13g2_inv_2
-xout_sum_u5 sum_u5 sum_u5_n vdd vss sg13g2_inv_2
+xout_dump_u5 dump_u5_drive dump_u5_n vdd vss sg13g2_inv_2
+xr_edge_dump_u5 dump_u5_drive dump_u5 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_u5 sum_u5_drive sum_u5_n vdd vss sg13g2_inv_2
+xr_edge_sum_u5 sum_u5_drive sum_u5 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_u6 dump_u6_n dump_select_u6 sum_u6_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_u6 sum_u6_n sum_select_u6 dump_u6_n enable vdd vss sg13g2_o21ai_1
-xout_dump_u6 dump_u6 dump_u6_n vdd vss sg13g2_inv_2
-xout_sum_u6 sum_u6 sum_u6_n vdd vss sg13g2_inv_2
+xout_dump_u6 dump_u6_drive dump_u6_n vdd vss sg13g2_inv_2
+xr_edge_dump_u6 dump_u6_drive dump_u6 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_u6 sum_u6_drive sum_u6_n vdd vss sg13g2_inv_2
+xr_edge_sum_u6 sum_u6_drive sum_u6 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_u7 dump_u7_n dump_select_u7 sum_u7_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_u7 sum_u7_n sum_select_u7 dump_u7_n enable vdd vss sg13g2_o21ai_1
-xout_dump_u7 dump_u7 dump_u7_n vdd vss sg13g2_inv_2
-xout_sum_u7 sum_u7 sum_u7_n vdd vss sg13g2_inv_2
+xout_dump_u7 dump_u7_drive dump_u7_n vdd vss sg13g2_inv_2
+xr_edge_dump_u7 dump_u7_drive dump_u7 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_u7 sum_u7_drive sum_u7_n vdd vss sg13g2_inv_2
+xr_edge_sum_u7 sum_u7_drive sum_u7 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_b6 dump_b6_n dump_select_b6 sum_b6_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_b6 sum_b6_n sum_select_b6 dump_b6_n enable vdd vss sg13g2_o21ai_1
-xout_dump_b6 dump_b6 dump_b6_n vdd vss sg13g2_inv_2
-xout_sum_b6 sum_b6 sum_b6_n vdd vss sg13g2_inv_2
+xout_dump_b6 dump_b6_drive dump_b6_n vdd vss sg13g2_inv_2
+xr_edge_dump_b6 dump_b6_drive dump_b6 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_b6 sum_b6_drive sum_b6_n vdd vss sg13g2_inv_2
+xr_edge_sum_b6 sum_b6_drive sum_b6 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_b5 dump_b5_n dump_select_b5 sum_b5_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_b5 sum_b5_n sum_select_b5 dump_b5_n enable vdd vss sg13g2_o21ai_1
-xout_dump_b5 dump_b5 dump_b5_n vdd vss sg13g2_inv_2
-xout_sum_b5 sum_b5 sum_b5_n vdd vss sg13g2_inv_2
+xout_dump_b5 dump_b5_drive dump_b5_n vdd vss sg13g2_inv_2
+xr_edge_dump_b5 dump_b5_drive dump_b5 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_b5 sum_b5_drive sum_b5_n vdd vss sg13g2_inv_2
+xr_edge_sum_b5 sum_b5_drive sum_b5 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_b4 dump_b4_n dump_select_b4 sum_b4_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_b4 sum_b4_n sum_select_b4 dump_b4_n enable vdd vss sg13g2_o21ai_1
-xout_dump_b4 dump_b4 dump_b4_n vdd vss sg13g2_inv_2
-xout_sum_b4 sum_b4 sum_b4_n vdd vss sg13g2_inv_2
+xout_dump_b4 dump_b4_drive dump_b4_n vdd vss sg13g2_inv_2
+xr_edge_dump_b4 dump_b4_drive dump_b4 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_b4 sum_b4_drive sum_b4_n vdd vss sg13g2_inv_2
+xr_edge_sum_b4 sum_b4_drive sum_b4 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_b3 dump_b3_n dump_select_b3 sum_b3_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_b3 sum_b3_n sum_select_b3 dump_b3_n enable vdd vss sg13g2_o21ai_1
-xout_dump_b3 dump_b3 dump_b3_n vdd vss sg13g2_inv_2
-xout_sum_b3 sum_b3 sum_b3_n vdd vss sg13g2_inv_2
+xout_dump_b3 dump_b3_drive dump_b3_n vdd vss sg13g2_inv_2
+xr_edge_dump_b3 dump_b3_drive dump_b3 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_b3 sum_b3_drive sum_b3_n vdd vss sg13g2_inv_2
+xr_edge_sum_b3 sum_b3_drive sum_b3 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_b2 dump_b2_n dump_select_b2 sum_b2_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_b2 sum_b2_n sum_select_b2 dump_b2_n enable vdd vss sg13g2_o21ai_1
-xout_dump_b2 dump_b2 dump_b2_n vdd vss sg13g2_inv_2
-xout_sum_b2 sum_b2 sum_b2_n vdd vss sg13g2_inv_2
+xout_dump_b2 dump_b2_drive dump_b2_n vdd vss sg13g2_inv_2
+xr_edge_dump_b2 dump_b2_drive dump_b2 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_b2 sum_b2_drive sum_b2_n vdd vss sg13g2_inv_2
+xr_edge_sum_b2 sum_b2_drive sum_b2 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_b1 dump_b1_n dump_select_b1 sum_b1_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_b1 sum_b1_n sum_select_b1 dump_b1_n enable vdd vss sg13g2_o21ai_1
-xout_dump_b1 dump_b1 dump_b1_n vdd vss sg13g2_inv_2
-xout_sum_b1 sum_b1 sum_b1_n vdd vss sg13g2_inv_2
+xout_dump_b1 dump_b1_drive dump_b1_n vdd vss sg13g2_inv_2
+xr_edge_dump_b1 dump_b1_drive dump_b1 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_b1 sum_b1_drive sum_b1_n vdd vss sg13g2_inv_2
+xr_edge_sum_b1 sum_b1_drive sum_b1 vss rhigh w=0.5u l=12u b=0 m=1
 
 xpair_dump_b0 dump_b0_n dump_select_b0 sum_b0_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_b0 sum_b0_n sum_select_b0 dump_b0_n enable vdd vss sg13g2_o21ai_1
-xout_dump_b0 dump_b0 dump_b0_n vdd vss sg13g2_inv_2
-xout_sum_b0 sum_b0 sum_b0_n vdd vss sg13g2_inv_2
+xout_dump_b0 dump_b0_drive dump_b0_n vdd vss sg13g2_inv_2
+xr_edge_dump_b0 dump_b0_drive dump_b0 vss rhigh w=0.5u l=12u b=0 m=1
+xout_sum_b0 sum_b0_drive sum_b0_n vdd vss sg13g2_inv_2
+xr_edge_sum_b0 sum_b0_drive sum_b0 vss rhigh w=0.5u l=12u b=0 m=1
 
 * Estimated wiring from the decoder to the gate pairs
 xw_dump_select_u1 dump_select_u1 vss cparasitic c=3f

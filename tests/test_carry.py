@@ -12,8 +12,8 @@ TAU = 40e-9
 CASES = Path(__file__).parent / "cases"
 
 # The sequence of benches/dac_carry.sp
-SEQUENCE = [(0.5e-6, 767, 768), (1.5e-6, 768, 767), (2.5e-6, 767, 511), (4e-6, 511, 512), (5e-6, 512, 511)]
-END = 6e-6
+SEQUENCE = [(0.2e-6, 512, 511), (1.0e-6, 511, 512), (1.8e-6, 512, 768), (2.8e-6, 768, 767), (3.6e-6, 767, 768)]
+END = 4.4e-6
 
 
 def level(code):
@@ -57,7 +57,7 @@ def test_known_glitch_peak_and_area():
 
 def test_the_large_step_is_not_a_carry():
     found, _ = measure({})
-    assert set(found) == {(767, 768), (768, 767), (511, 512), (512, 511)}
+    assert set(found) == {(512, 511), (511, 512), (768, 767), (767, 768)}
     assert all(peak == pytest.approx(1, rel=1e-3) for peak, _ in found.values())
 
 
@@ -91,7 +91,7 @@ def test_worst_over_transitions_in_either_order(tmp_path, capsys, first, second)
 
 def test_unsettled_wave_fails():
     time, volts = wave({})
-    volts[(time > 5.9e-6) & (time < 5.95e-6)] += UNIT
+    volts[(time > 4.3e-6) & (time < 4.35e-6)] += UNIT
     with pytest.raises(MeasureError):
         carry.glitches(time, volts, SEQUENCE, END)
 
@@ -123,7 +123,7 @@ def test_garbled_log_fails(tmp_path, capsys):
 
 
 def test_edges_that_do_not_chain_fail(tmp_path):
-    broken = [(0.5e-6, 767, 768), (1.5e-6, 511, 512)]
+    broken = [(0.2e-6, 512, 511), (1.0e-6, 767, 768)]
     with pytest.raises(MeasureError):
         carry.edges("\n".join([f"carry_c{start}_c{code} = {edge:g}" for edge, start, code in broken] + ["carry_end = 2e-6"]))
 
