@@ -17,12 +17,13 @@ xterm_n term_n enable vdd vss sg13g2_inv_1
 xterm term term_n vdd vss sg13g2_inv_2 $ never moves while EN is high, so no edge resistor
 
 * Gate pairs
-* The two halves of a pair are cross-coupled, so the inverter of the switch that turns
-* off starts only after its partner's has started and both selects can't open a leg for
-* long. Each inv_2 drives a switch gate, a charge dummy in the core and the rail through
-* 39 kOhm of rhigh, which stretches the gate edge to about 3 ns. With the bare inv_2
-* edges (0.1 ns) the gate spikes on VG and DUMP pushed charge through the legs that were
-* switching, and the charge dummies could not cancel that (doc/notes/carry-glitch.md).
+* The two halves of a pair are cross-coupled, so the inverter of the switch that turns on
+* moves first. Each inv_2 drives a switch gate, a charge dummy in the core and the rail
+* through 39 kOhm of rhigh, which stretches the gate edge to about 3 ns. The two gates then
+* cross near mid-supply, where both switches are weak, and the leg node rises by up to
+* 70 mV (slow_cold) before the new switch takes the current. With the bare inv_2 edges
+* (0.1 ns) the gate spikes on VG and DUMP pushed charge through the legs that were
+* switching, which the charge dummies could not cancel (doc/notes/carry-glitch.md).
 xpair_dump_u1 dump_u1_n dump_select_u1 sum_u1_n enable vdd vss sg13g2_o21ai_1
 xpair_sum_u1 sum_u1_n sum_select_u1 dump_u1_n enable vdd vss sg13g2_o21ai_1
 xout_dump_u1 dump_u1_drive dump_u1_n vdd vss sg13g2_inv_2
