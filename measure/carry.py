@@ -8,7 +8,8 @@ from .readings import MeasureError, figures
 
 EDGE = re.compile(r"carry_c(\d+)_c(\d+)$")
 TAIL = 0.1
-SETTLED_LSB = 0.25
+SETTLED_LSB = 0.25      # spread of the last tenth about the final value
+DRIFT_LSB = 0.05        # change of the mean from the tenth before
 
 
 def edges(text):
@@ -73,9 +74,12 @@ def glitches(time, volts, changes, end):
             continue
         segment_time, segment = window(time, volts, edge, stop)
         deviation = segment - levels[code]
+
+        # A final value needs a quiet last tenth that no longer drifts from the tenth before
         tail = segment_time >= stop - TAIL * (stop - edge)
-        if numpy.abs(deviation[tail]).max() > SETTLED_LSB * unit:
-            raise MeasureError(f"OUT has not settled within {SETTLED_LSB} LSB after the edge from {start} to {code}")
+        before = (segment_time >= stop - 2 * TAIL * (stop - edge)) & ~tail
+        if numpy.abs(deviation[tail]).max() > SETTLED_LSB * unit or abs(deviation[before].mean()) > DRIFT_LSB * unit:
+            raise MeasureError(f"OUT has not settled after the edge from {start} to {code}")
         peak = numpy.abs(deviation).max() / unit
         impulse = numpy.trapezoid(numpy.abs(deviation), segment_time)
         found[(start, code)] = (peak, impulse)

@@ -12,8 +12,8 @@ TAU = 40e-9
 CASES = Path(__file__).parent / "cases"
 
 # The sequence of benches/dac_carry.sp
-SEQUENCE = [(0.2e-6, 512, 511), (1.0e-6, 511, 512), (1.8e-6, 512, 768), (2.8e-6, 768, 767), (3.6e-6, 767, 768)]
-END = 4.4e-6
+SEQUENCE = [(0.2e-6, 512, 511), (0.7e-6, 511, 512), (1.2e-6, 512, 768), (2.0e-6, 768, 767), (2.5e-6, 767, 768)]
+END = 3.0e-6
 
 
 def level(code):
@@ -91,7 +91,15 @@ def test_worst_over_transitions_in_either_order(tmp_path, capsys, first, second)
 
 def test_unsettled_wave_fails():
     time, volts = wave({})
-    volts[(time > 4.3e-6) & (time < 4.35e-6)] += UNIT
+    volts[(time > 2.97e-6) & (time < 2.98e-6)] += UNIT
+    with pytest.raises(MeasureError):
+        carry.glitches(time, volts, SEQUENCE, END)
+
+
+def test_slow_tail_fails():
+    time, volts = wave({})
+    after = time >= SEQUENCE[-1][0]
+    volts[after] += 5 * UNIT * numpy.exp(-(time[after] - SEQUENCE[-1][0]) / 200e-9)
     with pytest.raises(MeasureError):
         carry.glitches(time, volts, SEQUENCE, END)
 
@@ -123,7 +131,7 @@ def test_garbled_log_fails(tmp_path, capsys):
 
 
 def test_edges_that_do_not_chain_fail(tmp_path):
-    broken = [(0.2e-6, 512, 511), (1.0e-6, 767, 768)]
+    broken = [(0.2e-6, 512, 511), (0.7e-6, 767, 768)]
     with pytest.raises(MeasureError):
         carry.edges("\n".join([f"carry_c{start}_c{code} = {edge:g}" for edge, start, code in broken] + ["carry_end = 2e-6"]))
 
@@ -137,3 +145,10 @@ def test_garbled_wave_fails(tmp_path, capsys):
     log(tmp_path)
     (tmp_path / "carry.txt").write_text("0 0.19\n1e-9 nan\n")
     assert post.main(["carry", str(tmp_path)]) == 1
+
+
+def test_missing_log_fails(tmp_path, capsys):
+    write_run(tmp_path, {})
+    (tmp_path / "run.log").unlink()
+    assert post.main(["carry", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
