@@ -52,4 +52,14 @@ The equal-depth decoder was not built. It would only remove the 0.5 LSB of skew 
 
 About 1 LSB of every peak is the step itself. With 1 pF more on VG and on DUMP, standing in for larger input pairs, fast gave 1.60 LSB and 0.097 nV s. `dac_function` at typical gave a smallest step of 0.929 LSB (0.912 LSB before). The drawn core passes DRC and LVS with 220 devices and 34 ports.
 
+The dummies add capacitance on VG and DUMP. One `signoff sim` run of each bench on the extracted core gave these figures with the fix:
+
+| Bench | Corner | Before | With the fix |
+|---|---|---|---|
+| `main_loop`, phase margin | fast | 62.6 deg | 60.4 deg |
+| `buffer_loop`, phase margin | fast | 80.8 deg | 78.9 deg |
+| `dac_settling` | slow_cold | 1.01 us | 1.08 us |
+| `dac_noise`, code 512 | slow | 45.9 uVrms | 45.9 uVrms |
+| `dac_wakeup` | typical | 0.94 us | 0.93 us |
+
 The deck started at code 767 at first, and at slow_cold the whole DAC found no operating point there. The bench now starts at code 512, as `dac_power` does.
