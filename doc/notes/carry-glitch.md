@@ -10,7 +10,7 @@ We separated the two candidates with copies of the typical run, each with one ch
 |---|---|---|
 | As built (routed decoder, inv_2 gate drivers) | 13.9 LSB | 0.88 nV s |
 | Decoder replaced by an ideal one whose selects all switch at once | 16.3 LSB | 1.02 nV s |
-| Routed decoder, the 116 extracted switch fingers replaced by ideal switches of the same on-resistance | 1.47 LSB | 0.10 nV s |
+| Routed decoder, every extracted switch finger replaced by an ideal switch of the same on-resistance | 1.47 LSB | 0.10 nV s |
 
 With aligned edges the glitch stays, and with switches that carry no gate charge it falls to the 1 LSB step plus 0.5 LSB of skew. So the cause is the charge of the switch gates. The skew of the routed decoder gives what the datasheet estimated and no more.
 
@@ -31,11 +31,11 @@ Neither measure works alone. These runs are all at typical unless a corner is na
 | Half-size dummies on VG and DUMP, inv_2 edges | 14.2 LSB |
 | A replica switch pair per leg with its gates swapped, inv_2 edges | 7.5 LSB |
 | 10 kOhm series resistors alone | 29.2 LSB (±77 fC, same size both ways) |
-| 39 kOhm and half-size dummies as schematic devices | 1.5 LSB; slow 1.4, slow_cold 1.5, fast 3.0 |
+| 39 kOhm and half-size dummies as schematic devices | 1.5 LSB, fast 3.0 LSB (slow 1.4, slow_cold 1.5) |
 | 39 kOhm and 10 um dummies drawn and extracted | 3.1 LSB, 0.18 nV s |
 | 39 kOhm and 11 um dummies drawn and extracted | 1.28 LSB, 0.08 nV s |
 
-The drawn dummies cancel less than schematic devices of the same size. In the same extracted netlist at typical, the 10 um dummies as drawn left +7 fC at a carry, and schematic 10 um devices in their place -3 fC. So they are drawn at 11 um (two 5.5 um fingers). One micrometre of dummy width moves a carry by about 7 fC, which is about 2 LSB at fast.
+The drawn dummies cancel less than schematic devices of the same size. In the same extracted netlist at typical, the 10 um dummies as drawn left +7 fC at a carry, and schematic 10 um devices in their place -3 fC. So they are drawn at 11 um (two 5.5 um fingers). One micrometre of dummy width moves a carry by about 7 fC, which is about 2.5 LSB at fast.
 
 The equal-depth decoder was not built. It would only remove the 0.5 LSB of skew seen with ideal switches.
 
@@ -50,11 +50,11 @@ The equal-depth decoder was not built. It would only remove the 0.5 LSB of skew 
 | fast | 1.57 LSB | 0.111 nV s |
 | slow_cold | 1.36 LSB | 0.096 nV s |
 
-About 1 LSB of every peak is the step itself. With 1 pF more on VG and on DUMP, standing in for larger input pairs, fast gave 1.60 LSB and 0.097 nV s. `dac_function` at typical gave a smallest step of 0.929 LSB (0.912 LSB before). The drawn core passes DRC and LVS with 220 devices and 34 ports.
+About 1 LSB of every peak is the step itself. With 1 pF more on VG and on DUMP, standing in for larger input pairs, fast gave 1.60 LSB and 0.097 nV s. `dac_function` at typical gave a smallest step of 0.929 LSB (0.912 LSB in doc/logic.md). The drawn core passes DRC and LVS with 220 devices and 34 ports.
 
 The dummies add capacitance on VG and DUMP. One `signoff sim` run of each bench on the extracted core gave these figures with the fix:
 
-| Bench | Corner | Before | With the fix |
+| Bench | Corner | Datasheet | With the fix |
 |---|---|---|---|
 | `main_loop`, phase margin | fast | 62.6 deg | 60.4 deg |
 | `buffer_loop`, phase margin | fast | 80.8 deg | 78.9 deg |
