@@ -50,7 +50,7 @@ The equal-depth decoder was not built. It would only remove the 0.5 LSB of skew 
 | fast | 1.57 LSB | 0.111 nV s |
 | slow_cold | 1.36 LSB | 0.096 nV s |
 
-About 1 LSB of every peak is the step itself. With 1 pF more on VG and on DUMP, standing in for larger input pairs, fast gave 1.60 LSB and 0.097 nV s. `dac_function` at typical gave a smallest step of 0.929 LSB (0.912 LSB in doc/logic.md). The drawn core passes DRC and LVS with 220 devices and 34 ports.
+About 1 LSB of every peak is the step itself. With 1 pF more on VG and on DUMP, standing in for larger input pairs, fast gave 1.60 LSB and 0.097 nV s. With both opamps changed in a copy of the run to 1.5 times the tail current and input pair width and a 5.2 pF Miller capacitor, fast gave 1.67 LSB and 0.106 nV s, and typical 1.37 LSB and 0.080 nV s. `dac_function` at typical gave a smallest step of 0.929 LSB (0.912 LSB in doc/logic.md). The drawn core passes DRC and LVS with 220 devices and 34 ports.
 
 The dummies add capacitance on VG and DUMP. One `signoff sim` run of each bench on the extracted core gave these figures with the fix:
 
