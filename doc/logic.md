@@ -28,7 +28,9 @@ With EN high, unary leg u_k is on DUMP when D[9:7] is at least k, and binary leg
 | 4 | 1 | 1 | 1 | 1 | 0 | 0 | 0 |
 | 7 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-With EN low, every select and `enable` are low. Each o21ai of a pair then pulls its output high, so both switches of every leg and the termination switch are open, whatever D is. When EN rises, `enable` and the selects arrive within about 0.3 ns of each other at the slow corner, in either order. Where `enable` comes first, both halves of a pair start to turn on until the select decides the pair. A leg is never left open, and this happens only at wake-up.
+With EN low, every select and `enable` are low. Each o21ai of a pair then pulls its output high, so both switches of every leg and the termination switch are open, whatever D is. When EN rises, `enable` and the selects arrive within about 0.3 ns of each other at the slow corner, in either order. Where `enable` comes first, both halves of a pair start to turn on until the select decides the pair, which happens only at wake-up.
+
+Each inv_2 at the end of a pair drives its switch gate through 39 kOhm of rhigh, which stretches the gate edge to about 3 ns. The cross-coupled pair still starts the switch that turns on first, but the slow gates cross near mid-supply, where both switches are weak, so a leg that changes sides is briefly held by two weak switches. At slow_cold the leg node of u4 rises by 67 mV for a few nanoseconds at the 511 to 512 carry. The slow edges and the charge dummies in the core are what keep the carry glitch small (doc/notes/carry-glitch.md).
 
 ## Timing constraints
 
@@ -51,6 +53,10 @@ A derate of 1.05 late and 0.95 early covers on-chip variation. The pins are driv
 | `NUM_CORES` | 3 | given by `flow/run_flow.py` |
 
 `python3 -m flow.run_flow` runs the flow in a clean folder (`$SIGNOFF_DIR/orfs` under signoff), counts the router's DRC violations and antenna nets, and times `6_final.odb` with its extracted `6_final.spef` in one OpenROAD session at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty (`flow/timing.tcl`). It prints `route_violations`, the worst `setup_slack_ns` and `hold_slack_ns` over both corners, and `skew_slow_ns` and `skew_fast_ns`. The skew at a corner is the widest gap, either way round, between the latest derated arrival at a thermometer select and that at a binary select, each taken from the code pins over both edges. It is a bound over every input, so it is wider than the skew of any one code change.
+
+The carry skew is taken at the 511 to 512 carry, where leg u4 changes sides against all seven binary legs. `timing.tcl` prints both the latest (late derate) and the earliest (early derate) arrival at every select. `carry_late_<corner>_ns` is the latest arrival at u4's selects less the earliest at a binary select, so a thermometer path that comes late shows there, and `carry_early_<corner>_ns` is the latest binary select less the earliest of u4's. `carry_skew_ns` is the largest of the four, and the stretch row `logic_carry_skew` prints it.
+
+No figure is printed when any step fails, including a routed netlist that differs from the committed one.
 
 The script then compares the routed netlist with the committed `flow/decoder_routed.v`, instance by instance, in cell and connections, and exits with an error on any difference. What the whole DAC simulates is therefore what the flow makes from the current RTL.
 
@@ -82,16 +88,20 @@ The planted fault `tests/faults/logic_thermometer_late.patch` compares D[9:7] wi
 | Setup slack, slow and fast | 0.454 ns, 1.380 ns | the same run |
 | Hold slack, slow and fast | 0.117 ns, 0.047 ns | the same run |
 | Thermometer to binary skew from timing, slow and fast | 0.539 ns, 0.219 ns | the same run |
+| Carry skew, u4 late and binary late, slow | 0.441 ns, −0.056 ns | `python3 -m flow.run_flow --work build/flowcheck` on the same netlist |
+| Carry skew, u4 late and binary late, fast | 0.177 ns, −0.027 ns | the same run |
 | Cells | 41 (36 logic, 5 fanout and repair buffers) | the same run |
 | Planted fault, `logic_bench.failures` | 1793 | `logic_bench` in a copy of the tree with the patch applied |
 
 The whole DAC with the routed decoder in `drivers`, on the extracted core, gives the same static figures as the hand-written decoder, because these benches read the output after each code has settled. `dac_function` gave a smallest step of 0.912 LSB at typical and 0.949 LSB at slow_cold, both as with the hand-written decoder (`signoff sim`, one run each).
 
-The skew at the carry is where the routed decoder is worse. On `logic_skew` (`make skew`), the spread of the eight switch-gate edges through 511 to 512 and back:
+The skew at the carry is where the routed decoder is worse. On `logic_skew` (`make skew`), the spread of the eight switch-gate edges through 511 to 512 and back, before the gate edges were slowed:
 
 | Corner | Routed decoder | Routed with port buffers | Hand-written decoder |
 |---|---|---|---|
 | typical | 179 ps, 185 ps | 121 ps, 106 ps | 30 ps, 45 ps |
 | slow | 232 ps, 245 ps | 193 ps, 162 ps | 47 ps, 62 ps |
 
-The thermometer paths have two levels of cells and the D[9:7] pins drive their gates directly, while a binary select is one and2 or nor2. At the slow corner the skew reaches about 0.25 ns, which costs about 0.35 LSB of glitch at the carry and decays well within settling. No row sees it. Constraining the delay tighter did not close the gap (doc/notes/logic-max-delay-skew.md), and the port buffers, which give every pin one equal load, cost more in simulation than they gain (doc/notes/logic-port-buffers.md).
+With the 39 kOhm gate resistors the same bench gives 183 ps and 188 ps at typical, and 1.82 ns from the D9 pin to u4's gate (`signoff sim signoff/extra/extra.toml logic_skew`, one run).
+
+The thermometer paths have two levels of cells and the D[9:7] pins drive their gates directly, while a binary select is one and2 or nor2. Constraining the delay tighter did not close the gap (doc/notes/logic-max-delay-skew.md), and the port buffers, which give every pin one equal load, cost more in simulation than they gain (doc/notes/logic-port-buffers.md). The skew turned out not to be what made the carry glitch. With the switches replaced by ideal ones of the same on-resistance, the routed decoder's skew gives about 0.5 LSB, and with an ideal decoder whose selects all move at once the glitch stayed at 16 LSB. The charge of the switch gates was the cause, and the charge dummies and slower gate edges now hold it (doc/notes/carry-glitch.md). `dac_carry` measures the glitch on the whole DAC at every corner, against the rows `carry_glitch_peak` and `carry_glitch_impulse`.
