@@ -4,7 +4,7 @@ PYTHON ?= python3
 # The kit's PCells need the klayout module, which $(PYTHON_EXE) carries
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := dac_function dac_static dac_span dac_noise dac_settling main_loop buffer_loop bias_startup dac_power dac_powerdown
+TYPICAL_BENCHES := dac_function dac_static dac_span dac_noise dac_settling dac_carry main_loop buffer_loop bias_startup dac_power dac_powerdown dac_psrr
 
 .PHONY: setup test typical signoff generated pending layout ramp decoder plots skew
 
@@ -48,7 +48,7 @@ plots:
 
 # Block benches once at the crossings of the specified ranges, outside CI (doc/crossings.md)
 CROSSINGS := fast_hot_low slow_cold_high slow_passives_fast fast_passives_slow
-CROSSING_BENCHES := main_loop buffer_loop opamp_noise dac_span dac_settling dac_noise bias_startup dac_wakeup cmdiv_ac
+CROSSING_BENCHES := main_loop buffer_loop opamp_noise dac_span dac_settling dac_carry dac_noise bias_startup dac_wakeup cmdiv_ac
 
 # The span rows are held at 1.08 V, so the 1.32 V crossings also get dac_span at their own supply
 .PHONY: crossings
