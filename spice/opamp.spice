@@ -4,16 +4,16 @@
 
 * Bias diode and PMOS mirrors
 XMdiode ibias ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u $ 4 units, near weak inversion at 5 uA
-XMtail tail ibias vdd vdd sg13_lv_pmos w=160u l=1u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u $ 16 units, 20 uA
+XMtail tail ibias vdd vdd sg13_lv_pmos w=320u l=1u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u $ 32 units, 40 uA, halves the pair's thermal noise
 XMsource out ibias vdd vdd sg13_lv_pmos w=800u l=1u ng=80 ad=152p as=155p pd=830.4u ps=851u $ 80 units, 100 uA, saturated down to 0.15 V
 
 * Input pair, bulk on the common source
-XMin_p stage1 inp tail tail sg13_lv_pmos w=600u l=2u ng=60 ad=114p as=117p pd=622.8u ps=643.4u $ large area for flicker, weak inversion for gm
-XMin_n mirror inn tail tail sg13_lv_pmos w=600u l=2u ng=60 ad=114p as=117p pd=622.8u ps=643.4u $ matches XMin_p
+XMin_p stage1 inp tail tail sg13_lv_pmos w=1200u l=2u ng=120 ad=228p as=231p pd=1245.6u ps=1266.2u $ 1200 um for flicker, weak inversion at 20 uA for gm
+XMin_n mirror inn tail tail sg13_lv_pmos w=1200u l=2u ng=120 ad=228p as=231p pd=1245.6u ps=1266.2u $ matches XMin_p
 
 * Mirror load
-XMmirror_in mirror mirror vss vss sg13_lv_nmos w=28u l=7u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u $ long L keeps its noise share low
-XMmirror_out stage1 mirror vss vss sg13_lv_nmos w=28u l=7u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u $ matches XMmirror_in
+XMmirror_in mirror mirror vss vss sg13_lv_nmos w=48u l=6u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ W/L 8 for 20 uA at the former VGS, long L keeps its noise share low
+XMmirror_out stage1 mirror vss vss sg13_lv_nmos w=48u l=6u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ matches XMmirror_in
 
 * Second stage
 * At 125 C the pair's VSG falls to about 0.2 V, which leaves stage1 a window of under 100 mV
@@ -22,9 +22,11 @@ XMdriver out stage1 vss vss sg13_lv_nmos w=45u l=1u ng=5 ad=9.9p as=9.9p pd=56.2
 
 * Miller compensation
 * A longer XRzero helps A with its 20 pF load but hurts B. Once the pair's gm times Rz exceeds one,
-* B's crossover runs up into the mirror pole, so 8.8 kOhm is about the limit.
-XRzero stage1 miller vss rppd w=1u l=34u b=0 m=1 $ 8.8 kOhm, zero near the 20 pF output pole
-XCmiller miller out cap_cmim w=48u l=48u m=1 $ 3.5 pF, GBW 6 MHz at slow
+* B's crossover runs up into the mirror pole. The wide pair puts several pF on VG, which costs A
+* phase near its crossover, so the capacitor is as large as one PCell allows and Rz splits the
+* margin between A and B.
+XRzero stage1 miller vss rppd w=1u l=24u b=0 m=1 $ 6.2 kOhm, zero near the 20 pF output pole
+XCmiller miller out cap_cmim w=72u l=72u m=1 $ 7.8 pF, just under the PCell's 8 pF, keeps A's crossover near 3 MHz
 
 * Enable
 XMinv_p disable en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small, drives two gates
