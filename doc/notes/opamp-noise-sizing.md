@@ -53,8 +53,8 @@ The other rows, each on the extracted core except `opamp_noise`:
 | Code 1023 at 1.08 V (`dac_span`, V) | 0.903 | 0.910 | 0.897 | 0.909 | at most 0.93 |
 | Opamp input noise (`opamp_noise`, nV/rtHz) | 12.3 | 14.8 | 10.2 | 11.6 | |
 
-Supply power at code 512 is 374.7 uW at typical (`dac_power`). The wake-up time at slow grew from 1.19 to 1.27 us (`dac_wakeup`), because the output stage now also charges the larger Miller capacitor. The smallest step over the code sequence is 0.770 LSB at fast (`dac_function`). Over the 30 mismatch samples of `dac_static` at typical, the code-512 error is at most 5.91 mV (6.70 before) and the DNL at the major carries at most 0.365 LSB, since the larger pair and mirror have smaller offsets. The model agrees with the transistors within 0.019 dB at slow (`model`).
+Supply power at code 512 is 374.7 uW at typical (`dac_power`). The wake-up time at slow grew from 1.19 to 1.27 us (`dac_wakeup`). The smallest step over the code sequence is 0.770 LSB at fast (`dac_function`). Over the 30 mismatch samples of `dac_static` at typical, the code-512 error is at most 5.91 mV (6.70 before) and the DNL at the major carries at most 0.365 LSB, since the larger pair and mirror have smaller offsets. The model agrees with the transistors within 0.019 dB at slow (`model`).
 
 ## Side effects
 
-The settling time at slow_cold rose from 1.01 to 1.15 us, and the wake-up time there from 1.21 to 1.37 us, since the rising edge is limited by the 100 uA output stage driving 20 pF plus the Miller capacitor. Each input transistor now has twice the gate area, so A puts more capacitance on VG and B more on VP and VCMF. The coupling from VP to VCMF that matters for the planned second channel is therefore about twice as large as before and should be taken from a simulation, not from the earlier 6 pF estimate.
+The settling time at slow_cold rose from 1.01 to 1.15 us, and the wake-up time there from 1.21 to 1.37 us. Both edges are slower, as the 100 uA output stage now also drives the larger Miller capacitor and A's crossover is a little lower (2.04 against 2.24 MHz at slow_cold). Each input transistor now has twice the gate area, so A puts more capacitance on VG and B more on VP and VCMF. The coupling from VP to VCMF that matters for the planned second channel is therefore about twice as large as before and should be taken from a simulation, not from the earlier 6 pF estimate.
