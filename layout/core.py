@@ -553,6 +553,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--report", action="store_true", help="print the wire resistance figures and write nothing")
     parser.add_argument("--netlist", help="the extracted core, whose wiring capacitance on VG and DUMP is printed too")
+    parser.add_argument("--out", help="folder for core.gds and core_layout.png, instead of build/ and doc/")
     arguments = parser.parse_args()
     core = Core().build()
     core.report()
@@ -562,6 +563,8 @@ def main():
         print(f"dump_wiring_ff = {found['dump']:.1f}")
     if not arguments.report:
         gds, png = ROOT / "build/core.gds", ROOT / "doc/core_layout.png"
+        if arguments.out:
+            gds, png = Path(arguments.out) / "core.gds", Path(arguments.out) / "core_layout.png"
         gds.parent.mkdir(parents=True, exist_ok=True)
         core.layout.write(str(gds))
         picture(gds, png)
