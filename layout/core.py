@@ -33,6 +33,9 @@ LAYER = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1":
 # $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech (Ohm per square, Ohm per via)
 SHEET = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "TopMetal1": 0.021}
 VIA = {"Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+UNIT_OHM = 20.0e3          # one rppd unit with its heads, at typical
 
 # Leg currents from the circuit: 0.6 V (REF at 0.85 V, VG and DUMP at 0.25 V) across a 160 kOhm unary leg,
 # and the R-2R halving it for each binary leg. The termination carries what b0 carries.
@@ -44,17 +47,23 @@ LEG_AMPS = {**{f"u{k}": UNARY_AMPS for k in range(1, 8)}, **{f"b{k}": UNARY_AMPS
 UNIT = {"w": "1u", "l": "77.575u", "b": "0"}
 BODY = 77.575             # rppd body; heads are Metal1 from 0.13 to 0.43 um beyond it
 PITCH = 2.0               # column pitch
-COLUMNS = 83              # dummy columns 0 and 82, centre 41
-CENTRE = 41
+COLUMNS = 85              # dummy columns 0, 42 and 84
+CENTRE = 42
 X0 = 8.0                  # x of column 0
-CENTRE_X = X0 + CENTRE * PITCH + 0.5   # the VG spine and the taps of both buses
+CENTRE_X = X0 + CENTRE * PITCH + 0.5   # the risers over the centre column and the taps of both buses
 ROWS = 4                  # dummy row 0, active rows 1 and 2, dummy row 3
 TRACK = 1.0               # channel track width (Metal2)
 SPACE = 0.6               # space between tracks
 STUB = (-0.2, 1.2)        # stub from a head to its track (Metal1), x from the unit's origin
 HALF_STUBS = {+1: (-0.2, 0.35), -1: (0.65, 1.2)}  # where a column has different nets above and below
-WIDE = {"ref": 4.0, **{f"n{k}": 3.0 for k in range(7)}}  # tracks wider than TRACK
+WIDE = {"ref": 4.0, **{f"n{k}": 3.0 for k in range(7)}, "vg": 3.0, "f_1": 3.0, "vss": 3.0, "out": 5.0}
 VERTICAL = 2.0            # Metal3 width of the leg drops, the VG spine and the OUT wire
+SPINE_BASE = 6.0          # the VG spine's width over dummy row 0
+RISER_OFFSET = {"out": 7.0, "vss": -8.0}   # via stacks of the risers, clear of the spine
+NEAR = {"vg", "f_1", "out", "vss"}         # R_F and R_INJ carry the largest currents: their tracks lie next to their heads
+STACK_LENGTH = 6.0
+BAND = 10.0               # the return of R_INJ over dummy row 0, on TopMetal1
+SLAB = 5.4                # its landing on the VSS pin, left of the switch row
 
 # Switch row, from the bottom edge up
 PIN_HEIGHT = 1.0
@@ -93,15 +102,18 @@ LEGS = {  # leg: (end pair, crossing pair, side of its switches)
 # A 4-unit series arm takes one pair and crosses the array in channel 2: (pair, side of its start)
 ARMS = {"n6": (36, "left"), "n5": (35, "right"), "n4": (33, "left"), "n3": (31, "right"),
         "n2": (30, "left"), "n1": (28, "right"), "n0": (26, "left")}
-# R_F and R_INJ fill columns 38 to 44: (instance, row, column, channel of its first net)
-MIDDLE = [("xr_f_1", 1, 41, 0), ("xr_f_2", 1, 39, 1), ("xr_f_3", 1, 40, 1), ("xr_f_4", 1, 42, 1), ("xr_f_5", 1, 43, 1),
-          ("xr_f_6", 1, 44, 1), ("xr_inj_a", 1, 38, 0), ("xr_inj_b", 2, 44, 1)]
-INJECTION = (["xr_inj_1", "xr_inj_2", "xr_inj_3", "xr_inj_4", "xr_inj_5", "xr_inj_6"], [43, 42, 41, 40, 39, 38])
+# R_F and R_INJ fill columns 38 to 46 about the dummy centre column, half of each in either row and every pair
+# of places mirrored through the centre: (instance, row, column, channel of its first net)
+MIDDLE = [("xr_f_1", 1, 41, 0), ("xr_f_2", 1, 43, 1), ("xr_f_3", 1, 40, 1), ("xr_f_4", 2, 41, 1), ("xr_f_5", 2, 43, 1),
+          ("xr_f_6", 2, 44, 1), ("xr_inj_a", 1, 44, 0), ("xr_inj_b", 2, 40, 2)]
+INJECTION = (["xr_inj_1", "xr_inj_2", "xr_inj_3", "xr_inj_4", "xr_inj_5", "xr_inj_6"],
+             [(2, 38), (2, 39), (2, 45), (1, 45), (1, 46), (1, 39)], 2)
+MIDDLE_DUMMIES = [(1, 38), (1, 42), (2, 42), (2, 46)]
 
 # C_F
 CAP = {"w": "25.9u", "l": "25.9u"}
 CAP_SIZE = 25.9
-CAP_X = X0 + 172.0
+CAP_X = X0 + 176.0
 CAP_Y = 2.0
 
 
@@ -118,7 +130,7 @@ class Pin:
     net: str
     column: int
     side: int                  # +1 a head of the row above, -1 of the row below, 0 a wire from elsewhere
-    kind: str = "head"         # head, drop, spine, ring, edge
+    kind: str = "head"         # head, drop, spine, riser, edge
     x: float = 0.0
     ohm: float = 0.0           # stub and vias from the head to the track
 
@@ -130,6 +142,7 @@ class Channel:
     pins: dict = field(default_factory=lambda: defaultdict(list))
     tracks: dict = field(default_factory=dict)   # net: (y, width)
     straps: set = field(default_factory=set)
+    ties: set = field(default_factory=set)       # columns whose dummy head is strapped to a dummy row
     base: float = 0.0
 
 
@@ -147,6 +160,8 @@ class Core:
         self.taps = defaultdict(list)  # bus: (x, leg)
         self.buses = {}
         self.out_track = None
+        self.edges = []        # (node, node, ohm, net) of the metal, for the two-terminal figures
+        self.risers = {}       # net: (layer, [channel indices])
 
     # Drawing
     def box(self, layer, x1, y1, x2, y2):
@@ -170,6 +185,20 @@ class Core:
                 x, y = left + i * pitch_x, bottom + j * pitch_y
                 self.box(layer, x, y, x + size, y + size)
         return columns * rows
+
+    def stack(self, area, low, high):
+        """Cuts and pads from metal low up to metal high over area; returns the Ohm of the cuts."""
+        ohm = 0.0
+        self.box(low, area.left, area.bottom, area.right, area.top)
+        for index in range(METALS.index(low), METALS.index(high)):
+            cut = CUTS[index]
+            count = self.vias(cut, area, 0.42, 0.42, 0.42) if cut == "TopVia1" else self.vias(cut, area)
+            ohm += VIA[cut] / count
+            self.box(METALS[index + 1], area.left, area.bottom, area.right, area.top)
+        return ohm
+
+    def join(self, first, second, ohm, net):
+        self.edges.append((first, second, ohm, net))
 
     def place(self, name, parameters, x, y):
         # Each instance gets its own static copy of the PCell, so that no two devices share a variant.
@@ -209,7 +238,7 @@ class Core:
             self.string([f"xr_{arm}_{k}" for k in range(1, 5)], list(zip([1, 2, 2, 1], columns)), 0)
         for name, row, column, channel in MIDDLE:
             self.string([name], [(row, column)], channel)
-        self.string(INJECTION[0], [(2, column) for column in INJECTION[1]], 1)
+        self.string(*INJECTION)
         if len(self.units) != len(self.nets):
             sys.exit(f"{len(self.units)} units placed, but the schematic holds {len(self.nets)}")
         for row in range(ROWS):
@@ -217,19 +246,28 @@ class Core:
                 if row in (0, ROWS - 1) or column in (0, COLUMNS - 1):
                     self.units[row, column] = ("dummy", "vss", "vss")
 
+        # Dummies among R_F and R_INJ: the head that faces a dummy row is strapped to it, the other joins VSS
+        for row, column in MIDDLE_DUMMIES:
+            self.units[row, column] = ("dummy", "vss", "vss")
+            outer, inner = (0, 1) if row == 1 else (2, 1)
+            self.channels[outer].ties.add(column)
+            self.channels[inner].pins["vss"].append(Pin("vss", column, +1 if row == 2 else -1))
+
         # Heads and wires that reach the channels
         for (row, column), (name, bottom, top) in self.units.items():
             if name != "dummy":
                 self.channels[row - 1].pins[bottom].append(Pin(bottom, column, +1))
                 self.channels[row].pins[top].append(Pin(top, column, -1))
-        for channel in self.channels[:2]:
-            channel.pins["vg"].append(Pin("vg", CENTRE, 0, "spine"))
         self.channels[0].pins["ref"].append(Pin("ref", -4, 0, "edge"))
         self.channels[0].pins["out"].append(Pin("out", None, 0, "edge", x=CAP_X + CAP_SIZE / 2))
-        for channel in self.channels:
-            if channel.pins.get("vss"):
-                nearest = 0 if min(pin.column for pin in channel.pins["vss"]) < CENTRE else COLUMNS - 1
-                channel.pins["vss"].append(Pin("vss", nearest, 0, "ring"))
+
+        # Nets that cross an active row do so over the dummy centre column: VG on Metal3, OUT on TopMetal1,
+        # and R_INJ's return on Metal4 and Metal5 down to its own band to the VSS pin
+        self.risers = {"vg": ("Metal3", [0, 2]), "out": ("TopMetal1", [0, 2]), "vss": ("Metal5", [0, 1])}
+        for net, (layer, indices) in self.risers.items():
+            for index in indices:
+                kind, x = ("spine", CENTRE_X) if net == "vg" else ("riser", CENTRE_X + RISER_OFFSET[net])
+                self.channels[index].pins[net].append(Pin(net, None, 0, kind, x=x))
 
     # Channel routing
     def assign_tracks(self, channel):
@@ -251,7 +289,9 @@ class Core:
                 slots.append(slot)
             slot["end"] = right
             slot["nets"].append(net)
-        return slots
+        near = [slot for slot in slots if NEAR & set(slot["nets"])]
+        far = [slot for slot in slots if slot not in near]
+        return far + near if channel.index == 0 else near + far
 
     def stack_rows(self):
         y = ROW0_Y
@@ -277,6 +317,10 @@ class Core:
                     nets_at[pin.column].add(net)
         split = {column for column, nets in nets_at.items() if len(nets) > 1}
 
+        for column in channel.ties:
+            x = column_x(column)
+            self.box("Metal1", x + STUB[0], head[-1], x + STUB[1], head[+1])
+
         for net, pins in channel.pins.items():
             if any(pin.kind == "drop" for pin in pins):
                 self.draw_drop(channel, next(pin for pin in pins if pin.kind == "head"), head[+1])
@@ -286,6 +330,7 @@ class Core:
                 strap = self.box("Metal1", x + STUB[0], head[-1], x + STUB[1], head[+1])
                 for pin in pins:
                     pin.ohm = SHEET["Metal1"] * strap.height() / strap.width()
+                self.join(self.head_node(channel, pins[0]), self.head_node(channel, pins[1]), pins[0].ohm, net)
                 continue
             y, width = channel.tracks[net]
             xs = [pin.x for pin in pins]
@@ -300,14 +345,43 @@ class Core:
                     cuts = self.vias("Via1", db.DBox(x + low, y, x + high, y + width))
                     pin.ohm = SHEET["Metal1"] * abs(head[pin.side] - (y + width / 2)) / (high - low) + VIA["Via1"] / cuts
                 elif pin.kind == "spine":
-                    self.vias("Via2", db.DBox(pin.x - 0.5, y, pin.x + 0.5, y + width))
-                elif pin.kind == "ring":
-                    x = column_x(pin.column)
-                    self.vias("Via1", db.DBox(x + STUB[0], y, x + STUB[1], y + width))
+                    reach = SPINE_BASE / 2 if channel.index == 0 else VERTICAL / 2
+                    area = self.box("Metal2", pin.x - reach, y, pin.x + reach, y + width)
+                    cuts = self.vias("Via2", area)
+                    self.join(("riser", net, channel.index), ("track", channel.index, net, pin.x), VIA["Via2"] / cuts, net)
+                elif pin.kind == "riser":
+                    self.draw_jog(channel, pin, y, width)
+            self.track_edges(channel, net, pins, y, width)
             if net == "ref":
                 self.pin("Metal2", "ref", db.DBox(left, y, left + 1.0, y + width))
-            if net == "out":
+            if net == "out" and channel.index == 0:
                 self.out_track = track
+
+    def draw_jog(self, channel, pin, y, width):
+        """A via stack on the track and a jog on the riser's own metal to the centre column."""
+        layer = self.risers[pin.net][0]
+        area = db.DBox(pin.x - STACK_LENGTH / 2, y, pin.x + STACK_LENGTH / 2, y + width)
+        ohm = self.stack(area, "Metal2", layer)
+        low, high = min(area.left, CENTRE_X - VERTICAL / 2), max(area.right, CENTRE_X + VERTICAL / 2)
+        layers = ["Metal4", "Metal5"] if pin.net == "vss" else [layer]
+        for metal in layers:
+            self.box(metal, low, y, high, y + width)
+        ohm += SHEET[layer] / len(layers) * abs(pin.x - CENTRE_X) / width
+        self.join(("track", channel.index, pin.net, pin.x), ("riser", pin.net, channel.index), ohm, pin.net)
+
+    def head_node(self, channel, pin):
+        """A unit's head: (head, row, column, 0 for the bottom head or 1 for the top one)."""
+        return ("head", channel.index + 1, pin.column, 0) if pin.side > 0 else ("head", channel.index, pin.column, 1)
+
+    def track_edges(self, channel, net, pins, y, width):
+        """The track as a chain of its pins' places, each head on its own stub."""
+        places = sorted({pin.x for pin in pins})
+        for left, right in zip(places, places[1:]):
+            self.join(("track", channel.index, net, left), ("track", channel.index, net, right),
+                      SHEET["Metal2"] * (right - left) / width, net)
+        for pin in pins:
+            if pin.kind == "head":
+                self.join(self.head_node(channel, pin), ("track", channel.index, net, pin.x), pin.ohm, net)
 
     def draw_drop(self, channel, pin, head):
         """A leg's last head, straight down over dummy row 0 to the drains of its switch pair."""
@@ -338,10 +412,22 @@ class Core:
             x = column_x(column)
             self.box("Metal1", x + STUB[0], self.rows[0] - 0.43, x + STUB[1], self.rows[-1] + BODY + 0.43)
 
-        # VG spine: up from the bus centre to the VG tracks of channels 0 and 1
-        left, right = CENTRE_X - VERTICAL / 2, CENTRE_X + VERTICAL / 2
-        self.box("Metal3", left, VG_BUS[0], right, sum(self.channels[1].tracks["vg"]))
-        self.vias("Via3", db.DBox(left, VG_BUS[0], right, VG_BUS[1]))
+        # VG spine: wide over dummy row 0, then over the centre column to the VG tracks of channels 0 and 2
+        tracks = [self.channels[index].tracks["vg"] for index in (0, 2)]
+        base = self.channels[0].base
+        middles = [y + width / 2 for y, width in tracks]
+        wide = self.box("Metal3", CENTRE_X - SPINE_BASE / 2, VG_BUS[0], CENTRE_X + SPINE_BASE / 2, sum(tracks[0]))
+        self.box("Metal3", CENTRE_X - VERTICAL / 2, VG_BUS[0], CENTRE_X + VERTICAL / 2, sum(tracks[1]))
+        cuts = self.vias("Via3", db.DBox(wide.left, VG_BUS[0], wide.right, VG_BUS[1]))
+        ohm = VIA["Via3"] / cuts + SHEET["Metal3"] * (middles[0] - sum(VG_BUS) / 2) / SPINE_BASE
+        self.join("vg_pin", ("riser", "vg", 0), ohm, "vg")
+        self.join(("riser", "vg", 0), ("riser", "vg", 2), SHEET["Metal3"] * (middles[1] - middles[0]) / VERTICAL, "vg")
+
+        # OUT riser from channel 2 down to channel 0
+        low, high = (self.channels[index].tracks["out"] for index in (0, 2))
+        self.box("TopMetal1", CENTRE_X - VERTICAL / 2, low[0], CENTRE_X + VERTICAL / 2, sum(high))
+        self.join(("riser", "out", 0), ("riser", "out", 2),
+                  SHEET["TopMetal1"] * (high[0] + high[1] / 2 - low[0] - low[1] / 2) / VERTICAL, "out")
 
     # Switch row
     def switch(self, x, gate, source):
@@ -420,6 +506,7 @@ class Core:
             self.box("Metal1", x, TAP_LOW + 0.08, x + 1.0, self.rows[0] - 0.13)
         self.box("Metal1", left, self.rows[0] - 0.43, right, self.rows[0] - 0.13)
         self.pin("Metal1", "vss", db.DBox(left, TAP_LOW + 0.08, left + 1.0, TAP_LOW + 0.92))
+        self.pin_left = left
 
         # VG and DUMP buses over the row, tapped at the array's centre
         self.buses = {"vg": self.box("Metal4", left, VG_BUS[0], CAP_X - 1.2, VG_BUS[1]),
@@ -439,10 +526,37 @@ class Core:
         top = self.out_track.top
         landing = self.box("Metal4", x - VERTICAL / 2, CAP_Y + CAP_SIZE - 6.0, x + VERTICAL / 2, CAP_Y + CAP_SIZE - 2.0)
         self.box("Metal3", landing.left, landing.bottom, landing.right, top)
-        self.vias("Via2", db.DBox(x - 0.5, self.out_track.bottom, x + 0.5, top))
+        area = self.box("Metal2", x - VERTICAL / 2, self.out_track.bottom, x + VERTICAL / 2, top)
+        cuts = self.vias("Via2", area)
+        self.join(("track", 0, "out", x), "out_pin", VIA["Via2"] / cuts, "out")
         self.vias("Via3", landing)
         self.vias("Via4", landing)
         self.pin("Metal3", "out", db.DBox(landing.left, top - 4.0, landing.right, top))
+
+    def draw_return(self):
+        """R_INJ's return: Metal4 and Metal5 over the centre column, a TopMetal1 band over dummy row 0 and down
+        beside the switch row, and a via stack onto the VSS pin."""
+        low, high = (self.channels[index].tracks["vss"] for index in (0, 1))
+        band = self.box("TopMetal1", self.pin_left - SLAB - 0.6, self.rows[0] + BODY - 2.0 - BAND,
+                        CENTRE_X + SPINE_BASE / 2, self.rows[0] + BODY - 2.0)
+        for layer in ("Metal4", "Metal5"):
+            self.box(layer, CENTRE_X - VERTICAL / 2, band.bottom, CENTRE_X + VERTICAL / 2, sum(high))
+            self.box(layer, CENTRE_X - SPINE_BASE / 2, band.bottom, CENTRE_X + SPINE_BASE / 2, sum(low))
+        landing = self.box("Metal4", CENTRE_X - SPINE_BASE / 2, band.bottom, CENTRE_X + SPINE_BASE / 2, band.top)
+        ohm = self.stack(landing, "Metal4", "TopMetal1")
+        sheet = SHEET["Metal4"] / 2
+        self.join(("riser", "vss", 1), ("riser", "vss", 0),
+                  sheet * (high[0] + high[1] / 2 - low[0] - low[1] / 2) / VERTICAL, "vss")
+        self.join(("riser", "vss", 0), "band", sheet * (low[0] + low[1] / 2 - band.center().y) / SPINE_BASE + ohm, "vss")
+
+        # Down beside the switch row onto the pin's own Metal1
+        slab = db.DBox(band.left, TAP_LOW + 0.08, self.pin_left - 0.6, ROW0_Y - 1.0)
+        self.box("TopMetal1", slab.left, slab.bottom, slab.right, band.top)
+        self.box("Metal1", slab.left, slab.bottom, self.pin_left + 1.0, slab.top)
+        ohm = self.stack(slab, "Metal1", "TopMetal1")
+        ohm += SHEET["TopMetal1"] * ((band.center().x - slab.center().x) / band.height()
+                                     + (band.center().y - slab.center().y) / slab.width())
+        self.join("band", "vss_pin", ohm, "vss")
 
     def build(self):
         self.arrange()
@@ -450,6 +564,7 @@ class Core:
         self.draw_array()
         self.draw_switches()
         self.draw_capacitor()
+        self.draw_return()
         return self
 
     # Wire resistance
@@ -504,6 +619,28 @@ class Core:
         feeds = [pin.x for pin in pins if pin.kind == "head"]
         return max(sum(UNARY_AMPS * SHEET["Metal2"] * min(x - edge, at - edge) / width for at in feeds) for x in feeds)
 
+    def metal(self, names, first, second, ideal=()):
+        """Metal resistance in series with the units named, between two nodes; the nets in ideal count as 0 Ohm."""
+        units = [(("head", row, column, 0), ("head", row, column, 1), UNIT_OHM)
+                 for (row, column), (name, bottom, top) in self.units.items() if name in names]
+        wires = [(a, b, 0.0 if net in ideal else ohm) for a, b, ohm, net in self.edges]
+        bare = [(a, b, 0.0) for a, b, ohm, net in self.edges]
+        return resistance(wires + units, first, second) - resistance(bare + units, first, second)
+
+    def terminal(self, name, net):
+        row, column = next(place for place, unit in self.units.items() if unit[0] == name)
+        return ("head", row, column, self.units[row, column][1:].index(net))
+
+    def arms(self):
+        """Each series arm's metal: its start join and the links between its units."""
+        found, previous = {}, ("track", 0, "ref", next(pin.x for pin in self.channels[0].pins["ref"] if pin.kind == "edge"))
+        for arm in ARMS:
+            names = [f"xr_{arm}_{k}" for k in range(1, 5)]
+            end = self.terminal(names[-1], arm)
+            found[arm] = self.metal(names, previous, end)
+            previous = end
+        return found
+
     def report(self):
         links = self.links()
         for leg, ohm in links.items():
@@ -515,6 +652,68 @@ class Core:
         print(f"dump_bus_drop_mv = {drops['dump'] * 1e3:.4f}")
         print(f"bus_drop_mv = {max(drops.values()) * 1e3:.4f}")
         print(f"ref_drop_mv = {self.ref_drop() * 1e3:.4f}")
+
+        # Series metal of R_F, R_INJ and the arms, from the pins
+        feedback = [name for name in self.nets if name.startswith("xr_f_")]
+        injection = [name for name in self.nets if name.startswith("xr_inj_")]
+        rf = self.metal(feedback, "vg_pin", "out_pin")
+        inj = self.metal(injection, "vg_pin", "vss_pin")
+        print(f"rf_metal_ohm = {rf:.2f}")
+        print(f"out_wire_ohm = {rf - self.metal(feedback, 'vg_pin', 'out_pin', ideal={'out'}):.2f}")
+        print(f"inj_metal_ohm = {inj:.2f}")
+        print(f"inj_return_ohm = {inj - self.metal(injection, 'vg_pin', 'vss_pin', ideal={'vss'}):.2f}")
+        arms = self.arms()
+        for arm, ohm in arms.items():
+            print(f"arm_{arm}_ohm = {ohm:.2f}")
+        print(f"arm_max_ohm = {max(arms.values()):.2f}")
+        print(f"arm_spread_ohm = {max(arms.values()) - min(arms.values()):.2f}")
+
+
+def resistance(edges, first, second):
+    """Ohm between two nodes of a network of (node, node, ohm) edges; an edge of 0 Ohm joins its nodes."""
+    import numpy
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for a, b, ohm in edges:
+        if ohm < 0:
+            raise ValueError(f"negative resistance {ohm} between {a} and {b}")
+        if ohm == 0:
+            parent[find(a)] = find(b)
+    first, second = find(first), find(second)
+    if first == second:
+        return 0.0
+    neighbours = defaultdict(list)
+    for a, b, ohm in edges:
+        if ohm > 0:
+            neighbours[find(a)].append((find(b), 1.0 / ohm))
+            neighbours[find(b)].append((find(a), 1.0 / ohm))
+
+    # Only the part joined to the first node counts
+    reached, queue = {first}, [first]
+    while queue:
+        for other, _ in neighbours[queue.pop()]:
+            if other not in reached:
+                reached.add(other)
+                queue.append(other)
+    if second not in reached:
+        raise ValueError(f"no path from {first} to {second}")
+    index = {node: k for k, node in enumerate(sorted(reached - {second}, key=repr))}
+    matrix = numpy.zeros((len(index), len(index)))
+    for node, k in index.items():
+        for other, conductance in neighbours[node]:
+            matrix[k, k] += conductance
+            if other in index:
+                matrix[k, index[other]] -= conductance
+    current = numpy.zeros(len(index))
+    current[index[first]] = 1.0
+    return float(numpy.linalg.solve(matrix, current)[index[first]])
 
 
 def read_resistors(path):
