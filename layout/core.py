@@ -10,6 +10,8 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 TECH = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech"
 sys.path[:0] = [str(TECH / "klayout/python"), str(TECH / "klayout/python/pycell4klayout-api/source/python")]
@@ -414,7 +416,6 @@ class Core:
 
         # VG spine: wide over dummy row 0, then over the centre column to the VG tracks of channels 0 and 2
         tracks = [self.channels[index].tracks["vg"] for index in (0, 2)]
-        base = self.channels[0].base
         middles = [y + width / 2 for y, width in tracks]
         wide = self.box("Metal3", CENTRE_X - SPINE_BASE / 2, VG_BUS[0], CENTRE_X + SPINE_BASE / 2, sum(tracks[0]))
         self.box("Metal3", CENTRE_X - VERTICAL / 2, VG_BUS[0], CENTRE_X + VERTICAL / 2, sum(tracks[1]))
@@ -671,7 +672,6 @@ class Core:
 
 def resistance(edges, first, second):
     """Ohm between two nodes of a network of (node, node, ohm) edges; an edge of 0 Ohm joins its nodes."""
-    import numpy
     parent = {}
 
     def find(node):
