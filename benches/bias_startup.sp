@@ -67,10 +67,10 @@ foreach case 1 2 3
     alterparam enable_edge=0
     set name = startup_ramp_100us_us
     set stop = 130u
-    * Steps of up to 500 ns are enough on the slow ramp, and ngspice still shortens
-    * them where the core starts
+    * At slow_cold, steps of up to 500 ns stalled with 'timestep too small' on REF near
+    * VDD = 0.41 V, where the drivers start to resolve (doc/notes/bias-startup-stall-mirror.md)
     set step = 100n
-    set maxstep = 500n
+    set maxstep = 100n
     set before = 125u
   end
   if $case = 3
