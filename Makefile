@@ -26,8 +26,12 @@ typical: layout
 layout:
 	$(LAYOUT_PYTHON) layout/core.py
 
+# At most four runs at once. With eight ngspice runs side by side each took about 40 % more
+# CPU than alone (dac_static, 79 against 56 CPU-s a sample), so the total grew more than the wall time fell.
+SIGNOFF_JOBS ?= $(shell jobs=$$(nproc); [ $$jobs -gt 4 ] && jobs=4; echo $$jobs)
+
 signoff: layout pending
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -2,7 +2,7 @@
 
     python3 doc/plots.py [RUNS] [--ramp RAMP_RUNS]
 
-RUNS defaults to build/signoff/twigdac/spec. Writes doc/transfer.png, doc/noise.png and doc/settling.png.
+RUNS defaults to build/signoff/twigdac/spec. Writes doc/transfer.png, doc/noise.png, doc/settling.png and doc/carry.png.
 """
 
 import argparse
@@ -101,6 +101,31 @@ def settling(runs):
     plt.close(figure)
 
 
+def carry(runs):
+    figure, (down_axes, up_axes) = plt.subplots(1, 2, sharey=True, figsize=SIZE)
+    for corner in CORNERS:
+        wave = columns(runs / "dac_carry" / corner / "carry.txt", 2)
+        time_us, volts = wave[:, 0] * 1e6, wave[:, 1]
+        down = (time_us >= 0.15) & (time_us <= 0.7)
+        up = (time_us >= 0.65) & (time_us <= 1.2)
+        level_511, level_512 = volts[down][-1], volts[up][-1]
+        lsb = level_512 - level_511
+        if not lsb > 0:
+            raise MeasureError(f"dac_carry at {corner}: code 511 is not below code 512")
+        down_axes.plot(time_us[down] - 0.2, (volts[down] - level_511) / lsb, label=corner)
+        up_axes.plot(time_us[up] - 0.7, (volts[up] - level_511) / lsb, label=corner)
+    down_axes.set_title("code 512 to 511", fontsize=10)
+    up_axes.set_title("code 511 to 512", fontsize=10)
+    down_axes.set_ylabel("OUT above code 511 (LSB)")
+    for axes in (down_axes, up_axes):
+        axes.set_xlabel("time after the code edge (us)")
+        axes.grid(True, linewidth=0.3)
+    up_axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "carry.png", dpi=100)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("runs", type=Path, nargs="?", default=Path("build/signoff/twigdac/spec"))
@@ -110,6 +135,7 @@ def main(argv=None):
         transfer(options.runs, options.ramp)
         noise(options.runs)
         settling(options.runs)
+        carry(options.runs)
     except (MeasureError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
