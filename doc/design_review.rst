@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of twigdac was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review hunted faults in ordinary operation, limits and mode changes, and the budgets. The second read the corrected plan again. Each case below was worked through by hand in the review, then covered by a bench or a run on the transistor-level schematic. Figures name the bench, and "typical" is tt, 1.2 V, 27 C. In the first two tables they come from ``signoff run signoff/twigdac.toml`` on the whole schematic, before the core was drawn, unless a line says otherwise. The first cut and the plan of the layout, logic and model were reviewed later, and the last two tables give figures from the same run with the core extracted from its layout.
+The plan of twigdac was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review hunted faults in ordinary operation, limits and mode changes, and the budgets. The second read the corrected plan again. Each case below was worked through by hand in the review, then covered by a bench or a run on the transistor-level schematic. Figures name the bench, and "typical" is tt, 1.2 V, 27 C. In the first two tables they come from ``signoff run signoff/twigdac.toml`` on the whole schematic, before the core was drawn, unless a line says otherwise. The first cut and the plan of the layout, logic and model were reviewed later, and the next two tables give figures from the same run with the core extracted from its layout. The last table is the review of the built specification, with figures from the clean-clone CI run of the design that answers it.
 
 First review
 ------------
@@ -156,3 +156,49 @@ Review of the layout, logic and model plan
      - low
      - The reset test holds D[9:0] at X, at Z and at a mix of both while EN is low, requires every output known and every switch open, then raises EN with a known code, on the RTL and on the routed netlist.
      - ``logic_bench``: 0 failures and 0 unknown outputs. A test case with one ungated line (``tests/cases/logic_decoder_ungated.sv``) gives unknown outputs, and the planted fault ``tests/faults/logic_thermometer_late.patch`` is caught by ``logic_bench``.
+
+Review of the built specification
+---------------------------------
+
+With every row met, the drawn core, its extraction, the model and the decoder were read as a designer would, and a few cases were run outside sign-off on the extracted core. Figures in the last column come from the clean-clone CI run of ``signoff run signoff/twigdac.toml`` and ``signoff run signoff/core.toml`` (core extracted, other blocks schematic), unless a line says otherwise. The findings D1 and D2 concern the second channel and are taken with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - G1
+     - At the 512 to 511 carry OUT jumped 12.9 LSB above its final value (0.83 nV s) at typical, and 511 to 512 dipped 4.4 LSB. No row or CI bench measured the glitch, and the timing rows could not fail for a late thermometer path.
+     - high
+     - The cause was the charge of the switch gates, not the decoder's skew: with an ideal decoder whose selects all move at once the glitch stayed at 16.3 LSB, and with ideal switches it fell to 1.5 LSB (doc/notes/carry-glitch.md). Each leg got a charge dummy on VG, driven by its dump gate, and one on DUMP, driven by its sum gate (11 um, two fingers), and each switch gate is driven through 39 kOhm of rhigh, which stretches its edge to about 3 ns. The 29 switches keep one size. The dummies also make the gate leakage into VG independent of the code (F4). The decoder is unchanged, and its timing now prints the carry skew from late and early arrivals.
+     - ``dac_carry`` on the whole DAC, both directions of 511/512 and 767/768, rows ``carry_glitch_peak`` (at most 2 LSB) and ``carry_glitch_impulse`` (at most 0.3 nV s): 1.20, 1.24, 1.45 and 1.46 LSB and 0.076, 0.083, 0.101 and 0.088 nV s at typical, slow, fast and slow_cold, of which about 1 LSB is the code step itself. ``logic_flow``: carry skew 0.441 ns with u4 late at slow. ``dac_function``: smallest step 0.861 LSB at fast (0.781 before the dummies).
+   * - G2
+     - The model's noise agreed only in total, with opamps A and B in one group, and a group whose instance was renamed read as zero. Dropping the divider or the core resistors from the model still passed the 1.5 dB row.
+     - medium
+     - Four groups on both sides (opamp A, opamp B, divider, core resistors with the switches). The transistors' groups are found by wiring, not by name, and noise from an instance of no group, or a compared group with no noise, fails the bench. The block decks run at the whole DAC's own ladder current, opamp currents and VP, with R_F and R_INJ copied from the extracted core.
+     - ``model`` rows ``model_noise_opamp_a``, ``model_noise_opamp_b``, ``model_noise_divider`` and ``model_noise_resistors``, each at most 0.5 dB: worst 0.007, 0.036, 0.124 and 0.141 dB over the four corners. ``tests/test_noise_groups.py`` and ``tests/test_model_noise.py`` cover a missing, renamed or dead group.
+   * - C1
+     - The core draws no fill exclusion, so chip finishing would fill it over some resistor bodies and not others.
+     - high
+     - Not done yet. It waits for the layout work that follows the second channel.
+     - None yet.
+   * - C2
+     - The Metal3 VG spine ran over an active unit of R_F, and R_F and R_INJ sat in one row each, 32 to 43 um from the ladder's centroid.
+     - medium
+     - The array has 85 columns with a dummy centre column, over which VG, OUT and R_INJ's return cross the active rows. R_F and R_INJ are split between both active rows in pairs mirrored through the centre. R_F's series unit, 83 % of its value, still sits in one row, so R_F's centroid weighted by resistance is 35.7 um off centre.
+     - ``tests/test_core_placement.py`` on the drawn GDS: no metal over an active body, and every group's unit centroid at the array centre. It failed three of its 25 checks on the earlier drawing. LVS in ``signoff/core.toml``: 220 devices and 34 ports match.
+   * - C3
+     - The wiring report left out R_INJ's return through narrow dummy-ring metal (about 36 to 54 Ohm, about -1.6 mV at OUT), R_F's series metal and the R-2R arms.
+     - medium
+     - R_INJ returns to the VSS pin in its own wide metal. ``layout/core.py --report`` adds R_F's metal, R_INJ's metal and return, the OUT wire and the arms, with goals on R_INJ's return (7 Ohm, 0.5 mV at OUT) and R_F's metal (12 Ohm, 0.05 % of gain).
+     - ``core_wiring``: R_INJ's return 5.95 Ohm, R_F's metal 10.33 Ohm, arms up to 26.0 Ohm with a spread of 7.2 Ohm, link spread 9.5 Ohm.
+   * - C4
+     - The full-length dummy rows take about a third of the core's area and shape no active edge.
+     - low
+     - Not done yet. It waits for the layout work that follows the second channel.
+     - Core area 215.4 um by 414.1 um (89,187 um2).
+
