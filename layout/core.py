@@ -444,14 +444,7 @@ class Core:
         self.vias("Via1", db.DBox(middle - 0.3, SWITCH_Y - 1.1, middle + 0.3, SWITCH_Y - 0.31))
         self.box("Metal2", middle - 0.3, 0.0, middle + 0.3, SWITCH_Y - 0.31)
         self.pin("Metal2", gate, db.DBox(middle - 0.3, 0.0, middle + 0.3, PIN_HEIGHT))
-        low, high = (SWITCH_Y + offset for offset in SOURCE_VIAS[source])
-        for strip in SOURCES:
-            centre = x + strip + 0.08
-            area = db.DBox(centre - 0.145, low, centre + 0.145, high)
-            for layer in ("Metal1", "Metal2", "Metal3"):
-                self.box(layer, area.left, area.bottom, area.right, area.top)
-            for layer in ("Via1", "Via2", "Via3"):
-                self.vias(layer, area)
+        self.bus_strips(x, SOURCES, source)
         for strip in DRAINS:
             self.box("Metal1", x + strip, SWITCH_Y + 5.0, x + strip + 0.16, SWITCH_Y + DRAIN_BAR[1])
 
@@ -465,8 +458,12 @@ class Core:
             self.box("Cont", finger - 0.015, y - 0.52, finger + 0.145, y - 0.36)
         self.box("Metal1", fingers[0] - 0.1, y - 1.1, fingers[-1] + 0.23, y - 0.31)
         self.box("Metal1", min(fingers[0], joined) - 0.1, SWITCH_Y - 1.1, max(fingers[-1], joined) + 0.23, y - 0.31)
+        self.bus_strips(x, CHARGE_DUMMY_STRIPS, bus)
+
+    def bus_strips(self, x, strips, bus):
+        """Via stacks from the source strips of a device at x up to the Metal4 bus."""
         low, high = (SWITCH_Y + offset for offset in SOURCE_VIAS[bus])
-        for strip in CHARGE_DUMMY_STRIPS:
+        for strip in strips:
             centre = x + strip + 0.08
             area = db.DBox(centre - 0.145, low, centre + 0.145, high)
             for layer in ("Metal1", "Metal2", "Metal3"):
