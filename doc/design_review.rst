@@ -175,7 +175,7 @@ With every row met, the drawn core, its extraction, the model and the decoder we
      - At the 512 to 511 carry OUT jumped 12.9 LSB above its final value (0.83 nV s) at typical, and 511 to 512 dipped 4.4 LSB. No row or CI bench measured the glitch, and the timing rows could not fail for a late thermometer path.
      - high
      - The cause was the charge of the switch gates, not the decoder's skew: with an ideal decoder whose selects all move at once the glitch stayed at 16.3 LSB, and with ideal switches it fell to 1.5 LSB (doc/notes/carry-glitch.md). Each leg got a charge dummy on VG, driven by its dump gate, and one on DUMP, driven by its sum gate (11 um, two fingers), and each switch gate is driven through 39 kOhm of rhigh, which stretches its edge to about 3 ns. The 29 switches keep one size. The dummies also make the gate leakage into VG independent of the code (F4). The decoder is unchanged, and its timing now prints the carry skew from late and early arrivals.
-     - ``dac_carry`` on the whole DAC, both directions of 511/512 and 767/768, rows ``carry_glitch_peak`` (at most 2 LSB) and ``carry_glitch_impulse`` (at most 0.3 nV s): 1.20, 1.24, 1.45 and 1.46 LSB and 0.076, 0.083, 0.101 and 0.088 nV s at typical, slow, fast and slow_cold, of which about 1 LSB is the code step itself. ``logic_flow``: carry skew 0.441 ns with u4 late at slow. ``dac_function``: smallest step 0.861 LSB at fast (0.781 before the dummies).
+     - ``dac_carry`` on the whole DAC, both directions of 511/512 and 767/768, rows ``carry_glitch_peak`` (at most 2 LSB) and ``carry_glitch_impulse`` (at most 0.3 nV s): 1.20, 1.24, 1.45 and 1.46 LSB and 0.076, 0.083, 0.101 and 0.088 nV s at typical, slow, fast and slow_cold, of which about 1 LSB is the code step itself. ``logic_flow``: carry skew 0.441 ns with u4 late at slow. ``dac_function``: smallest step 0.861 LSB at fast (0.781 in the CI run before the dummies).
    * - G2
      - The model's noise agreed only in total, with opamps A and B in one group, and a group whose instance was renamed read as zero. Dropping the divider or the core resistors from the model still passed the 1.5 dB row.
      - medium

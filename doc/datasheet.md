@@ -7,11 +7,12 @@ twigdac is a 10-bit voltage-output DAC for the 1.2 V core of IHP SG13G2, made fo
 | Resolution | 10 bits, monotonic |
 | Output window | 0.19 to 0.90 V, LSB 0.697 mV |
 | Update rate | up to 500 kS/s |
-| Output noise, 100 Hz to 100 kHz, code 512 | 38.0 uVrms typical, 45.9 uVrms worst corner |
-| Settling to 0.5 LSB, full-scale step | 0.59 us typical, 1.01 us worst corner |
-| Supply | 1.08 to 1.32 V, 326 uW at typical, 20 nA with EN low at 27 C |
+| Output noise, 100 Hz to 100 kHz, code 512 | 31.0 uVrms typical, 37.4 uVrms worst corner |
+| Settling to 0.5 LSB, full-scale step | 0.71 us typical, 1.22 us worst corner |
+| Glitch at the major carries | 1.2 LSB peak and 0.08 nV s typical, 1.46 LSB and 0.10 nV s worst corner |
+| Supply | 1.08 to 1.32 V, 375 uW at typical, 21 nA with EN low at 27 C |
 | Temperature | −40 to 125 C |
-| Core area | 206.7 um by 398.5 um |
+| Core area | 215.4 um by 414.1 um |
 
 ## Operation
 
@@ -33,11 +34,12 @@ D[9:7] is decoded into seven thermometer lines for seven unary legs of 128 LSB e
 | Unit resistor | 20.0 kOhm, rppd, w = 1 um |
 | Ladder | 148 units, 20 kOhm input resistance, about 30 uA from REF |
 | R_F, R_INJ, C_F | 24.0 kOhm, 9.23 kOhm, 1.0 pF |
+| Opamps A and B | two-stage Miller, 40 uA PMOS input pair of 1200 um by 2 um a side, 7.8 pF Miller capacitor |
 | Divider | 39.0 kOhm, ratio 13/44, 10 pF on its tap |
 | V_CM | 0.25 V |
 | Nominal transfer | 0.19 V + code · 0.71 V / 1023; code 512 at 0.5453 V |
 
-Each switch pair is driven by a cross-coupled gate pair, so a switch turns off only after its partner has turned on and no leg is left open while EN is high. With EN low the bias and both opamps are off, OUT and the dump node are pulled to VSS, and every switch, the termination's included, is open.
+Each switch pair is driven by a cross-coupled gate pair, so the switch that turns on starts first, and each switch gate is driven through 39 kOhm of rhigh, which stretches its edge to about 3 ns. Beside every pair the core holds two charge dummies, NMOS devices with drain and source on one node: one on VG driven by the leg's dump gate and one on the dump node driven by its sum gate. Every gate edge at a switch then meets the opposite edge at a dummy on the same node, so the gate charge of the legs that change sides stays off OUT, and the gate leakage into VG does not depend on the code. With EN low the bias and both opamps are off, OUT and the dump node are pulled to VSS, and every switch, the termination's included, is open.
 
 ## Ports
 
@@ -79,20 +81,20 @@ Rows of the specification, every one met where it has a limit:
 
 | Row | Limit | typical | slow | fast | slow_cold | Bench, netlist |
 |---|---|---|---|---|---|---|
-| Smallest output step over 30 codes at 500 kS/s | ≥ 0.2 LSB | 0.912 | 0.924 | 0.781 | 0.949 | `dac_function`, extracted core |
-| Output noise, 100 Hz to 100 kHz, code 512 | ≤ 60 uVrms | 38.0 | 45.9 | 31.6 | 35.4 | `dac_noise`, extracted core |
-| Output noise, stretch goal | ≤ 40 uVrms | 38.0 | 45.9, missed | 31.6 | 35.4 | `dac_noise`, extracted core |
-| DNL at the seven major carries, worst of 30 mismatch samples | ≤ 0.8 LSB | 0.343 | | | | `dac_static`, extracted core |
-| Error of code 512 from 0.5453 V, worst of 30 mismatch samples | ≤ 30 mV | 6.70 | | | | `dac_static`, extracted core |
+| Smallest output step over 30 codes at 500 kS/s | ≥ 0.2 LSB | 0.916 | 0.908 | 0.861 | 0.937 | `dac_function`, extracted core |
+| Output noise, 100 Hz to 100 kHz, code 512 | ≤ 60 uVrms | 31.0 | 37.4 | 25.8 | 28.8 | `dac_noise`, extracted core |
+| Output noise, stretch goal | ≤ 40 uVrms | 31.0 | 37.4 | 25.8 | 28.8 | `dac_noise`, extracted core |
+| DNL at the seven major carries, worst of 30 mismatch samples | ≤ 0.8 LSB | 0.514 | | | | `dac_static`, extracted core |
+| Error of code 512 from 0.5453 V, worst of 30 mismatch samples | ≤ 30 mV | 5.08 | | | | `dac_static`, extracted core |
 | Span from code 0 to code 1023 at 1.08 V | ≥ 0.68 V | 0.713 | 0.716 | 0.708 | 0.716 | `dac_span`, extracted core |
-| Output at code 0 at 1.08 V | ≥ 0.15 V | 0.191 | 0.195 | 0.189 | 0.194 | `dac_span`, extracted core |
-| Output at code 1023 at 1.08 V | ≤ 0.93 V | 0.904 | 0.911 | 0.897 | 0.909 | `dac_span`, extracted core |
-| Settling to 0.5 LSB, worse of the full-scale rise and fall | ≤ 1.5 us | 0.59 | 0.74 | 0.74 | 1.01 | `dac_settling`, extracted core |
-| Phase margin of opamp A at code 1023 | ≥ 55 deg | 71.6 | 78.9 | 62.6 | 72.3 | `main_loop`, extracted core |
-| Phase margin of opamp B, worse of codes 0 and 1023 | ≥ 55 deg | 85.6 | 89.2 | 80.8 | 88.3 | `buffer_loop`, extracted core |
-| Bias start-up, worst of a 1 us ramp, a 100 us ramp and EN rising | ≤ 5 us | 0.24 | 0.41 | 0.25 | 0.38 | `bias_startup`, extracted core |
-| Supply power at code 512 | ≤ 600 uW | 326 | | | | `dac_power`, extracted core |
-| Model against transistors, output noise at code 512 | ≤ 1.5 dB | 0.028 | 0.004 | 0.041 | 0.037 | `model`: model, and transistors with the extracted core |
+| Output at code 0 at 1.08 V | ≥ 0.15 V | 0.191 | 0.194 | 0.188 | 0.193 | `dac_span`, extracted core |
+| Output at code 1023 at 1.08 V | ≤ 0.93 V | 0.903 | 0.910 | 0.897 | 0.909 | `dac_span`, extracted core |
+| Settling to 0.5 LSB, worse of the full-scale rise and fall | ≤ 1.5 us | 0.71 | 0.87 | 0.87 | 1.22 | `dac_settling`, extracted core |
+| Phase margin of opamp A at code 1023 | ≥ 55 deg | 70.8 | 78.4 | 61.3 | 70.9 | `main_loop`, extracted core |
+| Phase margin of opamp B, worse of codes 0 and 1023 | ≥ 55 deg | 71.2 | 74.8 | 67.9 | 70.8 | `buffer_loop`, extracted core |
+| Bias start-up, worst of a 1 us ramp, a 100 us ramp and EN rising | ≤ 5 us | 0.23 | 0.40 | 0.25 | 0.38 | `bias_startup`, extracted core |
+| Supply power at code 512 | ≤ 600 uW | 375 | | | | `dac_power`, extracted core |
+| Model against transistors, output noise at code 512 | ≤ 1.5 dB | 0.050 | 0.018 | 0.069 | 0.059 | `model`: model, and transistors with the extracted core |
 | Model draws with INL within 1 LSB, 2 mismatch samples | ≥ 95 % (stretch) | 100, 100 | | | | `model`, model |
 | Decoder bench failures, RTL and routed netlist | 0 | 0 | | | | `logic_bench`, Icarus |
 | Unknown outputs in the reset test, RTL and routed netlist | 0 | 0 | | | | `logic_bench`, Icarus |
@@ -100,32 +102,52 @@ Rows of the specification, every one met where it has a limit:
 | Worst setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.454 | | | | `logic_flow`, routed netlist |
 | Worst hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.047 | | | | `logic_flow`, routed netlist |
 
-The model rows run at the four corners and, for the INL yield, at two mismatch samples of typical, where `noise_error_db` was 0.100 and 0.082 dB. The logic rows run once: the decoder bench has no corner, and the flow script times its own slow and fast corners. The noise stretch goal of 40 uVrms is missed at slow only.
+The model rows run at the four corners and, for the INL yield, at two mismatch samples of typical, where `noise_error_db` was 0.122 and 0.022 dB. The logic rows run once: the decoder bench has no corner, and the flow script times its own slow and fast corners.
+
+Rows of the project, which fail CI like the specification's:
+
+| Row | Limit | typical | slow | fast | slow_cold | Bench, netlist |
+|---|---|---|---|---|---|---|
+| Output noise at code 0, the noisiest code (uVrms) | ≤ 45 | 34.8 | 41.6 | 28.9 | 32.4 | `dac_noise`, extracted core |
+| Glitch peak at the 511/512 and 767/768 carries, both directions (LSB) | ≤ 2 | 1.20 | 1.24 | 1.45 | 1.46 | `dac_carry`, extracted core |
+| Glitch impulse at the same carries (nV s) | ≤ 0.3 | 0.076 | 0.083 | 0.101 | 0.088 | `dac_carry`, extracted core |
+| Model against transistors, opamp A's noise (dB) | ≤ 0.5 | 0.000 | 0.006 | 0.002 | 0.007 | `model` |
+| Model against transistors, opamp B's noise (dB) | ≤ 0.5 | 0.005 | 0.036 | 0.010 | 0.007 | `model` |
+| Model against transistors, the divider's noise (dB) | ≤ 0.5 | 0.084 | 0.007 | 0.124 | 0.103 | `model` |
+| Model against transistors, the core resistors' noise (dB) | ≤ 0.5 | 0.098 | 0.073 | 0.141 | 0.117 | `model` |
 
 Further figures, with no limit:
 
 | Figure | typical | slow | fast | slow_cold | Bench, netlist |
 |---|---|---|---|---|---|
-| Output noise at code 0, the noisiest code (uVrms) | 42.8 | 51.3 | 35.6 | 39.9 | `dac_noise`, extracted core |
-| Output noise at code 1023 (uVrms) | 32.8 | 39.4 | 27.2 | 30.5 | `dac_noise`, extracted core |
-| Wake-up to 0.5 LSB at code 512, worse of a 1 us supply ramp and EN rising (us) | 0.94 | 1.19 | 0.71 | 1.21 | `dac_wakeup`, extracted core |
-| Supply current with EN low (nA) | 20 | 394 | 38 | 1.3 | `dac_powerdown`, extracted core |
-| Opamp input noise, averaged over 100 Hz to 100 kHz (nV/rtHz) | 16.9 | 20.4 | 14.0 | 15.9 | `opamp_noise`, opamp schematic |
+| Output noise at code 1023 (uVrms) | 26.9 | 32.3 | 22.4 | 25.0 | `dac_noise`, extracted core |
+| Supply rejection at code 512, 1 kHz (dB) | 64.6 | 64.7 | 57.0 | 60.5 | `dac_psrr`, extracted core |
+| Supply rejection at code 512, 100 kHz (dB) | 46.4 | 46.8 | 46.2 | 46.1 | `dac_psrr`, extracted core |
+| Wake-up to 0.5 LSB at code 512, worse of a 1 us supply ramp and EN rising (us) | 1.07 | 1.34 | 0.85 | 1.34 | `dac_wakeup`, extracted core |
+| Supply current with EN low (nA) | 21 | 447 | 38 | 1.4 | `dac_powerdown`, extracted core |
+| Opamp input noise, averaged over 100 Hz to 100 kHz (nV/rtHz) | 12.3 | 14.8 | 10.2 | 11.6 | `opamp_noise`, opamp schematic |
 | Corner of the common-mode divider and filter (MHz) | 1.85 | 1.52 | 2.28 | 1.56 | `cmdiv_ac`, divider schematic |
-| Rising and falling settling (us) | 0.59, 0.59 | 0.61, 0.74 | 0.74, 0.47 | 1.01, 0.76 | `dac_settling`, extracted core |
-| Unity-gain frequency of A's loop at code 1023 (MHz) | 3.12 | 2.56 | 3.73 | 2.24 | `main_loop`, extracted core |
+| Rising and falling settling (us) | 0.71, 0.69 | 0.72, 0.87 | 0.87, 0.54 | 1.22, 0.89 | `dac_settling`, extracted core |
+| Unity-gain frequency of A's loop at code 1023 (MHz) | 2.74 | 2.27 | 3.24 | 1.99 | `main_loop`, extracted core |
+| Glitch peak, 512 to 511 and 511 to 512 (LSB) | 1.19, 1.20 | 1.24, 1.19 | 1.45, 1.15 | 1.18, 1.46 | `dac_carry`, extracted core |
+| Glitch impulse, 512 to 511 and 511 to 512 (nV s) | 0.063, 0.034 | 0.071, 0.062 | 0.078, 0.057 | 0.079, 0.081 | `dac_carry`, extracted core |
 | Thermometer to binary skew from static timing (ns) | | 0.539 | 0.219 | | `logic_flow`, routed netlist |
+| Carry skew from static timing, u4 late and binary late (ns) | | 0.441, −0.056 | 0.177, −0.027 | | `logic_flow`, routed netlist |
 
 The drawn core on its own, with VG, DUMP and OUT held at the common mode (`signoff/core.toml`):
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| DNL at the major carries of the current into VG, worst of 30 mismatch samples | ≤ 0.8 LSB | 0.384 | `core_static`, extracted core |
+| DNL at the major carries of the current into VG, worst of 30 mismatch samples | ≤ 0.8 LSB | 0.394 | `core_static`, extracted core |
 | DRC errors, kit's KLayout deck | 0 | 0 | layout |
-| LVS, Magic and netgen | match | 192 devices and 34 ports | layout |
-| Spread of link resistance between the 15 legs | < 60 Ohm (goal) | 10.1 Ohm | `core_wiring`, drawn metal |
-| Largest drop a leg sees on the VG or DUMP bus | < 0.2 mV (goal) | 0.014 mV | `core_wiring`, drawn metal |
-| Wiring capacitance on VG | | 118 fF | `core_wiring`, extracted core |
+| LVS, Magic and netgen | match | 220 devices and 34 ports | layout |
+| Spread of link resistance between the 15 legs | ≤ 60 Ohm (goal) | 9.49 Ohm | `core_wiring`, drawn metal |
+| Largest drop a leg sees on the VG or DUMP bus | ≤ 0.2 mV (goal) | 0.015 mV | `core_wiring`, drawn metal |
+| R_INJ's return to the VSS pin | ≤ 7 Ohm (goal) | 5.95 Ohm | `core_wiring`, drawn metal |
+| R_F's series metal | ≤ 12 Ohm (goal) | 10.33 Ohm | `core_wiring`, drawn metal |
+| R_INJ's own metal, the OUT wire | | 12.39 Ohm, 3.77 Ohm | `core_wiring`, drawn metal |
+| Largest metal resistance of an R-2R arm, spread between arms | | 26.0 Ohm, 7.2 Ohm | `core_wiring`, drawn metal |
+| Wiring capacitance on VG | | 209 fF | `core_wiring`, extracted core |
 
 ## Linearity
 
@@ -136,26 +158,32 @@ The model (`model/`, doc/model.md) solves the ladder, the REF node, R_F, R_INJ a
 | Model figure, 1000 draws | typical | slow | fast | slow_cold |
 |---|---|---|---|---|
 | Draws with INL within 1 LSB | 100 % | 100 % | 100 % | 100 % |
-| INL, 95th percentile / worst (LSB) | 0.62 / 0.78 | 0.73 / 0.89 | 0.57 / 0.73 | 0.63 / 0.79 |
-| DNL, 95th percentile / worst (LSB) | 0.35 / 0.50 | 0.36 / 0.52 | 0.35 / 0.50 | 0.35 / 0.51 |
+| INL, 95th percentile / worst (LSB) | 0.64 / 0.80 | 0.73 / 0.90 | 0.61 / 0.77 | 0.63 / 0.79 |
+| DNL, 95th percentile / worst (LSB) | 0.35 / 0.51 | 0.36 / 0.53 | 0.35 / 0.50 | 0.35 / 0.50 |
 
-The plot shows the model's median and worst draws at typical and the full ramp on transistors without mismatch (`make ramp`, doc/ramp.md). The ramp bows to −0.24 LSB at mid-scale, because opamp A's input error falls by 1.27 mV for every volt at the output. The model puts the bow at −0.32 LSB and lands within 0.07 mV of the transistors at every code. The transistors' DNL lies between −0.089 and +0.056 LSB without mismatch, and the ramp is monotonic.
+The plot shows the model's median and worst draws at typical. The full ramp on transistors without mismatch (`make ramp`, doc/ramp.md) was last run before the opamps were resized for noise: it bowed to −0.24 LSB at mid-scale, because opamp A's input error falls with the output (now −1.32 mV for every volt at typical), the model put the bow at −0.32 LSB and landed within 0.07 mV of the transistors at every code, and the DNL lay between −0.089 and +0.056 LSB with a monotonic ramp. Without mismatch, `dac_static` now gives a DNL of 0.082 LSB at the major carries and a code-512 error of +1.79 mV at typical (`signoff sim`, one run).
 
 ## Noise
 
 ![Output noise density at code 512](noise.png)
 
-The density falls with flicker noise up to a few kHz and is flat above. At code 512 and typical, the two opamps give 32.1 uVrms of the 38.0 uVrms, the divider's source resistance 15.6 uVrms and the resistors of the core (R_F, R_INJ and the ladder) 13.2 uVrms, from the per-device totals of `.noise` in the `model` run. The model's shares are 32.1, 15.4 and 13.0 uVrms. The noise is highest at code 0, where the opamps' noise gain is largest.
+The density falls with flicker noise up to a few kHz and is flat above. At code 512 and typical, opamp A gives 16.6 uVrms of the 31.0 uVrms, opamp B 16.3, the divider's source resistance 15.6 and the resistors of the core (R_F, R_INJ and the ladder, switches included) 13.2, from the per-device totals of `.noise` in the `model` run. The model's shares are 16.6, 16.3, 15.4 and 13.0 uVrms. Each opamp's input pair runs at 40 uA with 1200 um by 2 um a side, which halved its thermal and its flicker noise against the first design (doc/notes/opamp-noise-sizing.md). The noise is highest at code 0, where the opamps' noise gain is largest, and stays within 41.6 uVrms there at every corner.
 
-## Settling, wake-up and power-down
+## Settling, glitch, wake-up and power-down
 
 ![Full-scale steps at the four corners](settling.png)
 
-The full-scale steps are the waveforms of `dac_settling`, with a 20 pF and 50 kOhm load. The rising step slews and rings once at slow_cold and settles to 0.5 LSB in 1.01 us there. At the 511 to 512 carry the switch edges spread by up to 0.25 ns at slow (see Decoder). The plan estimates about 0.3 LSB of glitch on OUT for 0.2 ns of skew, decaying within the settling time, and no run measured the glitch itself.
+The full-scale steps are the waveforms of `dac_settling`, with a 20 pF and 50 kOhm load. The rising step slews and rings once at slow_cold and settles to 0.5 LSB in 1.22 us there.
 
-After a 1 us supply ramp, or after EN rises on a powered supply, OUT reaches 0.5 LSB of its final value within 1.21 us at every corner (`dac_wakeup`). The bias start-up inside that is 0.41 us at worst.
+![The 511/512 carry at the four corners](carry.png)
 
-With EN low the supply current is leakage only: 20 nA at 27 C and 394 nA at 125 C (`dac_powerdown`, code 512). The divider still draws about 22 uA from REF.
+At the 512 to 511 carry all seven binary legs move to the dump node while u4 moves to VG. The plot shows OUT above the level of code 511, in LSB, from `dac_carry`. The largest deviation from the final value is 1.46 LSB at slow_cold, of which about 1 LSB is the step itself, and the largest impulse is 0.10 nV s. Before the charge dummies and the gate resistors, the same carry jumped 12.9 LSB at typical, and the charge of the switch gates was the cause, not the decoder's skew (doc/notes/carry-glitch.md).
+
+After a 1 us supply ramp, or after EN rises on a powered supply, OUT reaches 0.5 LSB of its final value within 1.34 us at every corner (`dac_wakeup`). The bias start-up inside that is 0.40 us at worst.
+
+With EN low the supply current is leakage only: 21 nA at 27 C and 447 nA at 125 C (`dac_powerdown`, code 512). The divider still draws about 22 uA from REF.
+
+Supply ripple reaches OUT 57 dB down at 1 kHz and 46 dB down at 100 kHz at worst over the corners (`dac_psrr`, code 512). The code and EN pins' drivers were kept on a quiet supply of their own there.
 
 ## Decoder
 
@@ -167,26 +195,25 @@ The decoder (`rtl/decoder.sv`) has no clock and no state. It goes through the ki
 | Setup slack at slow, fast | 0.454 ns, 1.380 ns against a 2 ns pin-to-pin bound |
 | Hold slack at slow, fast | 0.117 ns, 0.047 ns |
 | Skew between thermometer and binary selects, static timing | 0.539 ns at slow, 0.219 ns at fast |
-| Spread of the switch-gate edges at the 511 to 512 carry, drivers in SPICE | 179 and 185 ps at typical, 232 and 245 ps at slow (`make skew`) |
+| Carry skew at 511 to 512, u4's selects late against the binary selects, static timing | 0.441 ns at slow, 0.177 ns at fast |
+| Spread of the switch-gate edges at the 511 to 512 carry, drivers in SPICE | 183 and 188 ps at typical with the gate resistors (`make skew`) |
 
-The slack and skew come from the routed netlist with its extracted wiring in `logic_flow` of the CI run, and the spread at the carry from `make skew`. The thermometer selects come two cell levels after their pins and the binary selects one, so the skew is about four times that of the hand-written decoder that the first cut used (doc/logic.md).
+The slack and skew come from the routed netlist with its extracted wiring in `logic_flow` of the CI run, and the spread at the carry from one run of `logic_skew`. The thermometer selects come two cell levels after their pins and the binary selects one. With ideal switches the skew is worth about 0.5 LSB of glitch, which the carry rows above include (doc/logic.md).
 
 ## Layout
 
 ![The drawn core](core_layout.png)
 
-The core (ladder, switches, R_F, R_INJ and C_F) is a common-centroid array of rppd units drawn by `layout/core.py` from the kit's PCells. It measures 206.7 um by 398.5 um (82,368 um2), passes the kit's KLayout DRC deck with no error, and matches its schematic in LVS (192 devices, 34 ports). Its ports are labelled on metal in the top cell with the schematic's names, and VG and DUMP are Metal4 buses tapped at their centres. The spread of link resistance between the 15 legs is 10.1 Ohm and the largest drop a leg sees on the buses is 0.014 mV, both from the drawn metal at the kit's worst-case sheet resistance, because the extraction is capacitance only. The opamps, bias, divider, decoder and drivers are not drawn yet: they are simulated from their schematics with junction areas and estimated wire loads.
+The core (ladder, switches with their charge dummies, R_F, R_INJ and C_F) is a common-centroid array of rppd units drawn by `layout/core.py` from the kit's PCells. It measures 215.4 um by 414.1 um (89,187 um2), passes the kit's KLayout DRC deck with no error, and matches its schematic in LVS (220 devices, 34 ports). Its ports are labelled on metal in the top cell with the schematic's names, and VG and DUMP are Metal4 buses tapped at their centres. VG, OUT and R_INJ's return cross the active rows over a dummy centre column, and R_F and R_INJ are split between both active rows about the centre. The wire-resistance figures above come from the drawn metal at the kit's worst-case sheet resistance, because the extraction is capacitance only. The opamps, bias, divider, decoder and drivers are not drawn yet: they are simulated from their schematics with junction areas and estimated wire loads.
 
 ## Integration notes
 
 - REF must come through its 1 kOhm source, or a source of known resistance: the window follows the REF node, which sits at 0.848 V. The ladder's input resistance does not depend on the code, so the drop in the source is constant.
-- Every figure holds for an output load of 20 pF in parallel with 50 kOhm, the only load simulated. Opamp A's phase margin is 62.6 deg at fast with it.
-- A code change should reach D[9:0] within a few hundred picoseconds on all pins, because the decoder's own skew already reaches 0.25 ns at the mid-scale carry.
+- Every figure holds for an output load of 20 pF in parallel with 50 kOhm, the only load simulated. Opamp A's phase margin is 61.3 deg at fast with it.
+- A code change should reach D[9:0] within a few hundred picoseconds on all pins. The carry rows were simulated with all pins driven by kit inverters from one edge.
 - Only the core is drawn. The opamps, bias, divider, decoder and drivers are simulated from their schematics, and the wiring between blocks is an estimate (40 fF on VG, 60 fF on VP, 30 fF on OUT, 60 fF on REF, 20 fF on VCMF, 20 fF on each switch-gate line). The extraction of the core is capacitance only, and `core_wiring` computes its wire resistance separately.
-- The code-512 error without mismatch is +2.42 mV at typical (doc/ramp.md), above the 2 mV budget of the plan and well inside the 30 mV row.
-- The noise stretch goal of 40 uVrms is missed at slow (45.9 uVrms). The divider's source resistance is the largest share after the opamps.
-- Each block's shortest benches were run at four crossings of process, supply, temperature and passives (doc/crossings.md) on the schematic, before the core was drawn, and not again since.
-- The supply rejection was not simulated as a figure.
+- The core carries no fill exclusion yet, so chip finishing must keep fill off it.
+- Each block's shortest benches and the carry bench were run at four crossings of process, supply, temperature and passives (doc/crossings.md), on the extracted core with the routed decoder.
 
 ## Sources of the figures
 
@@ -194,8 +221,9 @@ The core (ladder, switches, R_F, R_INJ and C_F) is a common-centroid array of rp
 |---|---|
 | CI run of `signoff run signoff/twigdac.toml` | every row at every corner, the whole-DAC figures, the model and logic figures |
 | CI run of `signoff run signoff/core.toml` | DRC, LVS, `core_static` and `core_wiring` |
-| `make ramp` | the full ramp on transistors at typical and its comparison with the model (doc/ramp.md) |
+| `make ramp` | the full ramp on transistors at typical and its comparison with the model (doc/ramp.md), from before the opamps were resized |
 | `make skew` | the spread of the switch-gate edges at the carry (doc/logic.md) |
-| `make plots` | the plots of this page, from the run folders of the sign-off run and of `make ramp` |
+| `make crossings` | the block benches and the carry bench at the four crossings (doc/crossings.md) |
+| `make plots` | the plots of this page, from the run folders of the sign-off run |
 
 Every seed is fixed, so every run of the same sources gives the same figures.

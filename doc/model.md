@@ -109,47 +109,47 @@ Every line is `name = number`. A failed ngspice run, an operating point that fel
 
 ## Results
 
-One run of bench `model` at each corner and at two mismatch samples of typical, from `signoff sim signoff/twigdac.toml model` runs (`--samples 0` at the corners, `--samples 2` for the samples). The transistor figures are the whole DAC's `.noise` in the same run, with the core extracted from its layout and the opamps, bias, divider, drivers and decoder as schematics. All other figures are the model's.
+One run of bench `model` at each corner and at two mismatch samples of typical, from the clean-clone CI run of `signoff run signoff/twigdac.toml`. The transistor figures are the whole DAC's `.noise` in the same run, with the core extracted from its layout and the opamps, bias, divider, drivers and decoder as schematics. All other figures are the model's.
 
 | Figure | typical | slow | fast | slow_cold | sample 1 | sample 2 |
 |---|---|---|---|---|---|---|
-| Noise, model (uVrms) | 37.90 | 45.88 | 31.41 | 35.26 | 37.90 | 37.90 |
-| Noise, transistors (uVrms) | 38.03 | 45.85 | 31.57 | 35.40 | 38.34 | 37.54 |
-| noise_error_db (limit 1.5) | 0.029 | 0.005 | 0.043 | 0.035 | 0.100 | 0.082 |
-| Opamp A, model / transistors | 22.89 / 22.90 | 27.65 / 27.64 | 18.91 / 18.92 | 21.40 / 21.40 | 22.89 / 23.07 | 22.89 / 22.53 |
-| Opamp B, model / transistors | 22.46 / 22.45 | 27.18 / 27.02 | 18.56 / 18.56 | 20.99 / 20.99 | 22.46 / 22.83 | 22.46 / 22.00 |
-| Divider, model / transistors | 15.42 / 15.57 | 18.69 / 18.70 | 12.90 / 13.08 | 14.17 / 14.34 | 15.42 / 15.56 | 15.42 / 15.58 |
-| Resistors, model / transistors | 13.04 / 13.19 | 15.87 / 16.01 | 10.87 / 11.05 | 12.00 / 12.16 | 13.04 / 13.16 | 13.04 / 13.20 |
-| Rest, transistors | 1.06 | 1.52 | 0.86 | 1.13 | 1.09 | 1.02 |
-| group_opamp_a_error_db (limit 0.5) | 0.002 | 0.003 | 0.003 | 0.000 | 0.067 | 0.139 |
-| group_opamp_b_error_db (limit 0.5) | 0.003 | 0.050 | 0.002 | 0.000 | 0.141 | 0.179 |
-| group_divider_error_db (limit 0.5) | 0.083 | 0.003 | 0.123 | 0.103 | 0.079 | 0.088 |
-| group_resistors_error_db (limit 0.5) | 0.099 | 0.073 | 0.140 | 0.118 | 0.080 | 0.101 |
-| Noise at code 0, model | 42.77 | 51.77 | 35.44 | 39.81 | 42.77 | 42.77 |
+| Noise, model (uVrms) | 30.81 | 37.28 | 25.59 | 28.60 | 30.81 | 30.81 |
+| Noise, transistors (uVrms) | 30.99 | 37.35 | 25.79 | 28.80 | 31.24 | 30.89 |
+| noise_error_db (limit 1.5) | 0.050 | 0.018 | 0.069 | 0.059 | 0.122 | 0.022 |
+| Opamp A, model / transistors | 16.61 / 16.61 | 20.03 / 20.02 | 13.74 / 13.74 | 15.54 / 15.53 | 16.61 / 16.83 | 16.61 / 16.50 |
+| Opamp B, model / transistors | 16.29 / 16.30 | 19.68 / 19.60 | 13.47 / 13.49 | 15.23 / 15.24 | 16.29 / 16.46 | 16.29 / 16.25 |
+| Divider, model / transistors | 15.42 / 15.57 | 18.68 / 18.70 | 12.90 / 13.08 | 14.17 / 14.34 | 15.42 / 15.63 | 15.42 / 15.56 |
+| Resistors, model / transistors | 13.04 / 13.19 | 15.87 / 16.00 | 10.87 / 11.05 | 12.00 / 12.16 | 13.04 / 13.23 | 13.04 / 13.17 |
+| Rest, transistors | 1.47 | 2.15 | 1.13 | 1.56 | 1.52 | 1.48 |
+| group_opamp_a_error_db (limit 0.5) | 0.000 | 0.006 | 0.002 | 0.007 | 0.115 | 0.059 |
+| group_opamp_b_error_db (limit 0.5) | 0.005 | 0.036 | 0.010 | 0.007 | 0.089 | 0.024 |
+| group_divider_error_db (limit 0.5) | 0.084 | 0.007 | 0.124 | 0.103 | 0.121 | 0.083 |
+| group_resistors_error_db (limit 0.5) | 0.098 | 0.073 | 0.141 | 0.117 | 0.126 | 0.084 |
+| Noise at code 0, model | 34.63 | 41.90 | 28.75 | 32.17 | 34.63 | 34.63 |
 | inl_yield_pct (stretch, at least 95) | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| INL worst / p95 (LSB) | 0.775 / 0.625 | 0.862 / 0.701 | 0.754 / 0.591 | 0.768 / 0.611 | 0.775 / 0.624 | 0.747 / 0.592 |
-| DNL worst / p95 (LSB) | 0.503 / 0.353 | 0.517 / 0.358 | 0.502 / 0.348 | 0.502 / 0.350 | 0.503 / 0.353 | 0.462 / 0.312 |
+| INL worst / p95 (LSB) | 0.804 / 0.641 | 0.897 / 0.728 | 0.767 / 0.605 | 0.792 / 0.628 | 0.803 / 0.641 | 0.759 / 0.609 |
+| DNL worst / p95 (LSB) | 0.506 / 0.352 | 0.527 / 0.363 | 0.503 / 0.351 | 0.504 / 0.350 | 0.506 / 0.352 | 0.466 / 0.314 |
 | Unit (kOhm), sigma (%) | 20.00, 0.214 | 22.44, 0.215 | 17.84, 0.214 | 21.79, 0.214 | 20.00, 0.214 | 20.00, 0.188 |
 | Divider unit (Ohm), sigma (%) | 886.6, 0.465 | 987.7, 0.469 | 796.3, 0.462 | 965.0, 0.466 | 886.6, 0.465 | 886.6, 0.433 |
-| A and B at code 512, offset sigma (mV) | 0.10, 0.66, 0.20 | 0.22, 1.01, 0.19 | 0.03, 0.51, 0.20 | 0.23, 0.77, 0.21 | 0.10, 0.66, 0.20 | 0.10, 0.66, 0.23 |
-| S_A (mV/V), R_B (Ohm) | -1.27, 8.9 | -1.77, 16.2 | -1.11, 7.1 | -1.23, 8.2 | -1.27, 8.9 | -1.27, 8.9 |
-| Opamp input noise A, B (nV/rtHz) | 16.89, 16.90 | 20.45, 20.51 | 13.94, 13.94 | 15.79, 15.80 | 16.89, 16.90 | 16.89, 16.90 |
-| I_L, A's and B's currents (uA) | 29.84, 23.30, 14.95 | 26.74, 22.19, 13.40 | 33.24, 24.57, 16.66 | 27.51, 22.46, 13.79 | 29.78, 23.48, 14.92 | 29.82, 23.31, 14.95 |
-| VP (V) | 0.2513 | 0.2532 | 0.2495 | 0.2526 | 0.2520 | 0.2513 |
-| Switch (Ohm) | 50.4 | 89.9 | 34.9 | 88.9 | 50.5 | 50.4 |
+| A and B at code 512, offset sigma (mV) | 0.02, 0.59, 0.16 | 0.10, 0.91, 0.15 | -0.04, 0.46, 0.16 | 0.15, 0.71, 0.17 | 0.02, 0.59, 0.16 | 0.02, 0.59, 0.19 |
+| S_A (mV/V), R_B (Ohm) | -1.32, 9.2 | -1.83, 16.7 | -1.15, 7.3 | -1.28, 8.6 | -1.32, 9.2 | -1.32, 9.2 |
+| Opamp input noise A, B (nV/rtHz) | 12.26, 12.26 | 14.81, 14.86 | 10.12, 10.12 | 11.47, 11.46 | 12.26, 12.26 | 12.26, 12.26 |
+| I_L, A's and B's currents (uA) | 29.85, 23.27, 14.95 | 26.75, 22.15, 13.40 | 33.25, 24.54, 16.66 | 27.51, 22.43, 13.79 | 29.83, 23.31, 14.94 | 29.82, 23.22, 14.94 |
+| VP (V) | 0.2513 | 0.2531 | 0.2494 | 0.2526 | 0.2516 | 0.2517 |
+| Switch (Ohm) | 50.4 | 89.9 | 34.9 | 88.8 | 50.5 | 50.5 |
 | R_F, R_INJ (kOhm) | 24.00, 9.231 | 26.92, 10.355 | 21.41, 8.234 | 26.14, 10.056 | 24.00, 9.231 | 24.00, 9.231 |
-| Nominal code 0, code 1023 (V) | 0.1912, 0.9040 | 0.1952, 0.9109 | 0.1887, 0.8973 | 0.1935, 0.9091 | 0.1912, 0.9040 | 0.1912, 0.9040 |
-| CPU seconds | 30 | 26 | 30 | 43 | 28 | 32 |
+| Nominal code 0, code 1023 (V) | 0.1906, 0.9034 | 0.1943, 0.9100 | 0.1881, 0.8968 | 0.1928, 0.9085 | 0.1906, 0.9034 | 0.1906, 0.9034 |
+| CPU seconds | 55 | 47 | 41 | 60 | 49 | 58 |
 
-The corner runs and sample 1 share seed 1, so their unit and offset spreads are the same draws. In the samples the whole DAC is one mismatch draw, while `nominal.sp` runs on the nominal sections. The nominal inputs therefore stay those of typical, apart from the small moves of the sample's own currents and VP (switch 50.5 against 50.4 Ohm in sample 1).
+The corner runs and sample 1 share seed 1, so their unit and offset spreads are the same draws. In the samples the whole DAC is one mismatch draw, while `nominal.sp` runs on the nominal sections. The nominal inputs therefore stay those of typical, apart from the small moves of the sample's own currents and VP.
 
-The model lands within 0.1 dB of the transistors in total at every corner and sample (0.100 dB at worst, in sample 1), and every group within 0.18 dB. Opamp A and B agree within 0.06 dB at the corners. The divider and the resistors read 0.04 to 1.6 % below the transistors at every corner. In the samples the opamps move by up to 0.18 dB, because the whole DAC then carries one mismatch draw of each opamp and the model the nominal one. Over the 1000 draws the worst INL stays under 0.9 LSB at every corner, so every draw meets 1 LSB. The full ramp on transistors and its comparison with the model's nominal ramp are in doc/ramp.md.
+The model lands within 0.13 dB of the transistors in total at every corner and sample (0.122 dB at worst, in sample 1), and every group within 0.15 dB. Opamps A and B agree within 0.04 dB at the corners. The divider and the resistors read 0.1 to 1.6 % below the transistors at every corner. In the samples the opamps move by up to 0.12 dB, because the whole DAC then carries one mismatch draw of each opamp and the model the nominal one. Over the 1000 draws the worst INL stays under 0.9 LSB at every corner, so every draw meets 1 LSB. The full ramp on transistors and its comparison with the model's nominal ramp are in doc/ramp.md, from a run made before the opamps were resized for noise.
 
-Against the runs made while the block decks still used the plan's R_F, R_INJ, a fixed 29.6 uA, 23 uA and 15 uA and a 0.25 V common mode, S_A moved from -1.87 to -1.77 mV/V at slow and from -1.30 to -1.23 mV/V at slow_cold, R_B from 17.1 to 16.2 Ohm at slow, and the switch from 88.8 to 89.9 Ohm at slow. Code 1023 of the nominal ramp moved by at most about 0.2 mV.
+Against the runs made while the block decks still used the plan's R_F, R_INJ, a fixed 29.6 uA, 23 uA and 15 uA and a 0.25 V common mode (with the earlier opamp), S_A moved from -1.87 to -1.77 mV/V at slow and from -1.30 to -1.23 mV/V at slow_cold, R_B from 17.1 to 16.2 Ohm at slow, and the switch from 88.8 to 89.9 Ohm at slow. Code 1023 of the nominal ramp moved by at most about 0.2 mV.
 
 ## Planted fault
 
-`tests/faults/rf_unit_left_out.patch` leaves one of the five parallel units of R_F out of the drawn core (`layout/core.py`), so the fault needs `build = "make layout"`. R_F rises from 1.2 to 1.25 units and the window widens by 4 %. The patch was applied with `patch -p1` to a copy of the tree, the core redrawn with `make layout` there, and `dac_span` and `model` run at each corner with `signoff sim` (extracted faulty core). `dac_span` runs at 1.08 V and the model at the corner's own supply.
+`tests/faults/rf_unit_left_out.patch` leaves one of the five parallel units of R_F out of the drawn core (`layout/core.py`), so the fault needs `build = "make layout"`. R_F rises from 1.2 to 1.25 units and the window widens by 4 %. The patch was applied with `patch -p1` to a copy of the tree, the core redrawn with `make layout` there, and `dac_span` and `model` run at each corner with `signoff sim` (extracted faulty core). These runs were made on the present model, with the earlier opamp and before R_F and R_INJ were split between the array's two rows. After the split the patch drops the same unit, and `dac_span` gave 0.931 V at typical (one run, with the earlier opamp). `dac_span` runs at 1.08 V and the model at the corner's own supply.
 
 | Corner | `dac_span` code 1023 (row `output_high`, at most 0.93 V) | Model R_F, clean / faulty (kOhm) | Model nominal code 1023, clean / faulty (V) |
 |---|---|---|---|
@@ -162,4 +162,4 @@ The model reads R_F 4.2 % high at every corner and puts code 1023 27 mV higher, 
 
 ## Run time
 
-A run of the bench took 26 to 43 CPU-seconds on one thread in the runs above, two at a time on a shared machine. Rerun one at a time, the decks of the typical run took 13.7 s for the whole DAC's operating point and `.noise`, 5.2 s for `spread.sp` and 2.7 s for `nominal.sp`, and the model with its readings takes about 6 s. The explicit operating point of the whole DAC, which the block decks need first, costs about 5 s of that, because `.noise` solves its own operating point again (8.4 s for `.noise` alone on the same netlist). Grouping the per-generator noise totals took 74 s on its own until `measure/noise.py` searched them by sorting (doc/notes/model-noise-share-time.md).
+A run of the bench took 41 to 60 CPU-seconds on one thread in the CI run, eight runs at a time, and 26 to 43 CPU-seconds in `signoff sim` runs two at a time on a shared machine. Rerun one at a time, the decks of the typical run took 13.7 s for the whole DAC's operating point and `.noise`, 5.2 s for `spread.sp` and 2.7 s for `nominal.sp`, and the model with its readings takes about 6 s. The explicit operating point of the whole DAC, which the block decks need first, costs about 5 s of that, because `.noise` solves its own operating point again (8.4 s for `.noise` alone on the same netlist). Grouping the per-generator noise totals took 74 s on its own until `measure/noise.py` searched them by sorting (doc/notes/model-noise-share-time.md).
