@@ -15,7 +15,7 @@ The charge dummies cancel the gate charge of the legs that change sides only whi
 | rhigh l = 24 um (about 78 kOhm) | 3.41 | | | |
 | rppd w = 0.5 um, l = 36 um | 1.43 | 1.25 | 2.60 | 1.65 |
 
-The cold crossings at 1.32 V want a faster edge and the hot crossing at 1.08 V with fast passives a slower one. The rppd resistor, whose value moves much less with temperature than rhigh's, brought the cold crossings under 2 LSB but not the hot one, so the temperature of the resistor is only part of it. No single resistor met all three.
+The cold crossings at 1.32 V want a faster edge and the hot crossing at 1.08 V with fast passives a slower one. The rppd resistor, whose first-order temperature coefficient is +170 ppm/K against −2300 ppm/K for rhigh in the kit's models, brought the cold crossings under 2 LSB but not the hot one, so the temperature of the resistor is only part of it. No single resistor met all three.
 
 ## Status
 
