@@ -71,7 +71,7 @@ The glitch peak is the largest deviation of OUT from its final value, so about 1
 
 The model (doc/model.md) agrees with the transistors' noise within 0.13 dB in total and within 0.15 dB in each of its four groups. Its nominal ramp lay within 0.07 mV of the full 1024-code ramp on transistors at typical (doc/ramp.md), in a run made before the opamps were resized for noise. The decoder is routed by the stock OpenROAD flow and simulated as SPICE of kit cells in every whole-DAC bench (doc/logic.md).
 
-Every block's shortest benches, and the carry bench, were also run once outside CI at four crossings of process, supply, temperature and passives (fast transistors at 1.08 V and 125 C, slow at 1.32 V and -40 C, and each process with the other's passives), on the extracted core with the routed decoder. `doc/crossings.md` has the table.
+Every block's shortest benches, and the carry bench, were also run once outside CI at four crossings of process, supply, temperature and passives (fast transistors at 1.08 V and 125 C, slow at 1.32 V and -40 C, and each process with the other's passives), on the extracted core with the routed decoder. Every row with a limit is met there except the glitch peak at the two 1.32 V, −40 C crossings (2.06 and 2.15 LSB against 2 LSB), and `dac_wakeup` gave no figure at slow_cold_high, where ngspice stalled during the supply ramp. `doc/crossings.md` has the table and doc/notes/carry-glitch-crossings.md the runs behind the glitch.
 
 ## Layout
 
@@ -107,7 +107,7 @@ The tools are those of this machine's chip image: ngspice 45 with the IHP SG13G2
 | `make ramp` | solves all 1024 codes of the whole DAC at typical and compares them with the model's ramp, outside CI (doc/ramp.md, about 75 CPU-minutes) |
 | `make skew` | simulates the drivers alone through the 511 to 512 carry at typical and slow (doc/logic.md) |
 | `make plots` | draws the datasheet's plots (transfer, noise, settling, carry glitch) from the last sign-off run, and the last `make ramp` where it has run |
-| `make crossings` | runs each block's shortest benches and the carry bench at the four crossings of `doc/crossings.md`, outside CI (about 30 minutes on 3 cores) |
+| `make crossings` | runs each block's shortest benches and the carry bench at the four crossings of `doc/crossings.md`, outside CI (about 13 minutes and 30 CPU-minutes on 3 cores) |
 
 `signoff sim signoff/twigdac.toml BENCH --corner NAME` runs one bench at one corner while designing. The whole-DAC benches simulate the extracted core, so `make layout` must have run first.
 
@@ -141,6 +141,7 @@ The planted faults and what catches them:
 
 `signoff/pending` holds one row, `second_channel`: the two-channel DAC `twigdac_dual`, which shares the bias and the common-mode divider, is not built yet. Its locked limits are copied as `signoff/dual.limits.toml`, and no configuration includes them yet. Every row, cell and planted fault of the single channel is built, and every row with a limit is met, the noise stretch goal included. Noticed and left as they are:
 
+- The carry glitch misses its 2 LSB row at the crossings slow_cold_high and fast_passives_slow (1.32 V, −40 C), which are not locked corners. The gate edges follow the 39 kOhm rhigh, and the cold, high-supply crossings want a faster edge while the hot, low-supply one wants a slower one. No resistor tried met all of them (doc/notes/carry-glitch-crossings.md).
 - The routed decoder still brings u4's selects up to 0.44 ns after the binary selects at slow (`logic_flow`, `carry_skew_ns`). With ideal switches that skew is worth about 0.5 LSB of glitch, and the equal-depth decoder was not built (doc/notes/carry-glitch.md).
 - The 3 ns gate edges cross near mid-supply, so a leg that changes sides is briefly held by two weak switches. At slow_cold the node of leg u4 rises by 67 mV for a few nanoseconds at the 511 to 512 carry.
 - The charge dummies are 11 um wide because the drawn 10 um dummies left 7 fC at a carry where schematic devices of the same size left -3 fC. One micrometre of dummy width moves a carry by about 7 fC, about 2 LSB at fast. Why drawn and schematic dummies differ was not found.
