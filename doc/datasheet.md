@@ -213,7 +213,7 @@ The core (ladder, switches with their charge dummies, R_F, R_INJ and C_F) is a c
 - A code change should reach D[9:0] within a few hundred picoseconds on all pins. The carry rows were simulated with all pins driven by kit inverters from one edge.
 - Only the core is drawn. The opamps, bias, divider, decoder and drivers are simulated from their schematics, and the wiring between blocks is an estimate (40 fF on VG, 60 fF on VP, 30 fF on OUT, 60 fF on REF, 20 fF on VCMF, 20 fF on each switch-gate line). The extraction of the core is capacitance only, and `core_wiring` computes its wire resistance separately.
 - The core carries no fill exclusion yet, so chip finishing must keep fill off it.
-- Each block's shortest benches and the carry bench were run at four crossings of process, supply, temperature and passives (doc/crossings.md), on the extracted core with the routed decoder.
+- Each block's shortest benches and the carry bench were run at four crossings of process, supply, temperature and passives (doc/crossings.md), on the extracted core with the routed decoder. At the two crossings with 1.32 V and −40 C the glitch peak reaches 2.06 and 2.15 LSB, over the 2 LSB that the locked corners meet, with an impulse of at most 0.13 nV s.
 
 ## Sources of the figures
 
