@@ -34,7 +34,7 @@ With I_U the LSB current of the ladder and a code bit of 1 steering its leg to V
 
 ## Results
 
-Every row of the specification and every row of the project is met at every corner where it applies, in the last CI run of `signoff run signoff/twigdac.toml` and `signoff run signoff/core.toml` in a clean clone, and both ended in SIGNOFF PASS. The noise stretch goal of 40 uVrms is met at every corner too. In the whole-DAC runs the core (ladder, switches and their charge dummies, R_F, R_INJ, C_F) is the netlist extracted from its layout, with capacitance only, and the opamps, decoder, drivers, bias and divider are transistor-level schematics with junction areas and estimated wire loads. All seeds are fixed, so every run of these sources gives the same figures. `doc/datasheet.md` gives every figure at every corner, with its bench and netlist.
+Every row of the specification and every row of the project is met at every corner where it applies, in the clean-clone CI run of 55dfcc3 (`signoff run signoff/twigdac.toml` and `signoff run signoff/core.toml`), and both ended in SIGNOFF PASS. The noise stretch goal of 40 uVrms is met at every corner too. In the whole-DAC runs the core (ladder, switches and their charge dummies, R_F, R_INJ, C_F) is the netlist extracted from its layout, with capacitance only, and the opamps, decoder, drivers, bias and divider are transistor-level schematics with junction areas and estimated wire loads. All seeds are fixed, so every run of these sources gives the same figures. `doc/datasheet.md` gives every figure at every corner, with its bench and netlist.
 
 | Row | Limit | Worst over the corners | Where |
 |---|---|---|---|
@@ -152,22 +152,25 @@ The planted faults and what catches them:
 - `benches/opamp_noise.sp` writes R_F and R_INJ out by hand. The model's decks now copy them from the extracted core.
 - The plan's core table counts 162 ladder units; the ladder has 148, and 162 includes R_F and R_INJ.
 
-A CI run of 36a7a81, `.ci/run` in a clean clone with an empty HOME, passed in 8.6 minutes on 8 cores and took 60 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). Both `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS, and all four planted faults were caught. Its figures equal those of the tables above and of the datasheet. The time of each bench comes from its run folders in that run (one ngspice thread a run, so close to its CPU time; the flow uses up to three threads):
+## CI time
+
+A CI run of 55dfcc3, `.ci/run` in a clean clone with an empty HOME and a read-only copy of the shared folder beside it, passed in 25.7 minutes on 8 cores and took 98 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). Both `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS, and all four planted faults were caught. Its figures are those of the tables above and of the datasheet, and equal those of an earlier clean-clone run of 8f0055e, which ran eight benches at once and took 16.3 minutes and 113 CPU-minutes. `make signoff` therefore runs at most four at once. The time of each bench comes from its run folders in the run of 55dfcc3 (one ngspice thread a run, so close to its CPU time; the flow uses up to three threads):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| dac_static | 30 samples | 20.3 |
-| dac_function | 4 corners | 14.8 |
-| bias_startup | 4 corners | 4.3 |
-| dac_settling | 4 corners | 3.8 |
-| dac_wakeup | 4 corners | 3.1 |
-| model | 4 corners, 2 samples | 2.4 |
-| dac_noise | 4 corners | 2.3 |
-| core_static | 30 samples | 2.3 |
-| buffer_loop | 4 corners | 1.9 |
-| main_loop | 4 corners | 1.1 |
-| logic_flow | once | 1.0 |
-| dac_span, dac_power, dac_powerdown, opamp_noise, cmdiv_ac, core_wiring, logic_bench | 22 | 1.6 |
-| planted faults | 4 | under 1 |
+| dac_static | 30 samples | 33.0 |
+| dac_function | 4 corners | 21.2 |
+| bias_startup | 4 corners | 8.9 |
+| dac_settling | 4 corners | 5.8 |
+| dac_wakeup | 4 corners | 5.4 |
+| model | 4 corners, 2 samples | 4.8 |
+| dac_carry | 4 corners | 3.1 |
+| core_static | 30 samples | 2.7 |
+| buffer_loop | 4 corners | 2.7 |
+| dac_noise | 4 corners | 2.2 |
+| logic_flow | once | 1.6 |
+| main_loop, dac_span | 8 | 2.6 |
+| dac_psrr, dac_power, dac_powerdown, opamp_noise, cmdiv_ac, core_wiring, logic_bench | 22 | 1.7 |
+| planted faults | 4 | about 1 |
 
-The routed decoder and the extracted core make `dac_static` and `dac_function` the costliest benches. The clean-clone runs of d6968f7 and 4163ca9, with the same benches and the same figures, took 12.2 minutes and 86 CPU-minutes, and 13.2 minutes and 95 CPU-minutes, on this machine, so the budget is best taken from the larger figure: a smaller machine with 2 cores would need about 50 minutes.
+The routed decoder and the extracted core make `dac_static` and `dac_function` the costliest benches. CPU time on this machine moves by up to 40 % with the number of simulations running beside it (one sample of `dac_static` took 56 CPU-seconds alone and 67 to 93 with eight at once), so the 98 CPU-minutes leave little margin against the aim of 100. A machine with 2 cores would need about 50 minutes.

@@ -68,7 +68,7 @@ The reference draws about 22 uA through the divider in power-down too, and about
 
 ## Characteristics
 
-Every figure below comes from the last CI run of `signoff run signoff/twigdac.toml` and `signoff run signoff/core.toml` in a clean clone, unless its line names another run. In the whole-DAC runs the core is the netlist that Magic extracts from its layout (capacitance only), and the opamps, decoder, drivers, bias and divider are transistor-level schematics with junction areas and estimated wire loads. Corners:
+Every figure below comes from the clean-clone CI run of 55dfcc3, `signoff run signoff/twigdac.toml` and `signoff run signoff/core.toml`, unless its line names another run. In the whole-DAC runs the core is the netlist that Magic extracts from its layout (capacitance only), and the opamps, decoder, drivers, bias and divider are transistor-level schematics with junction areas and estimated wire loads. Corners:
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|

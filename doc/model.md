@@ -109,7 +109,7 @@ Every line is `name = number`. A failed ngspice run, an operating point that fel
 
 ## Results
 
-One run of bench `model` at each corner and at two mismatch samples of typical, from the clean-clone CI run of `signoff run signoff/twigdac.toml`. The transistor figures are the whole DAC's `.noise` in the same run, with the core extracted from its layout and the opamps, bias, divider, drivers and decoder as schematics. All other figures are the model's.
+One run of bench `model` at each corner and at two mismatch samples of typical, from the clean-clone CI run of `signoff run signoff/twigdac.toml` (55dfcc3). The transistor figures are the whole DAC's `.noise` in the same run, with the core extracted from its layout and the opamps, bias, divider, drivers and decoder as schematics. All other figures are the model's.
 
 | Figure | typical | slow | fast | slow_cold | sample 1 | sample 2 |
 |---|---|---|---|---|---|---|
@@ -139,7 +139,7 @@ One run of bench `model` at each corner and at two mismatch samples of typical, 
 | Switch (Ohm) | 50.4 | 89.9 | 34.9 | 88.8 | 50.5 | 50.5 |
 | R_F, R_INJ (kOhm) | 24.00, 9.231 | 26.92, 10.355 | 21.41, 8.234 | 26.14, 10.056 | 24.00, 9.231 | 24.00, 9.231 |
 | Nominal code 0, code 1023 (V) | 0.1906, 0.9034 | 0.1943, 0.9100 | 0.1881, 0.8968 | 0.1928, 0.9085 | 0.1906, 0.9034 | 0.1906, 0.9034 |
-| CPU seconds | 55 | 47 | 41 | 60 | 49 | 58 |
+| CPU seconds | 48 | 44 | 38 | 53 | 45 | 53 |
 
 The corner runs and sample 1 share seed 1, so their unit and offset spreads are the same draws. In the samples the whole DAC is one mismatch draw, while `nominal.sp` runs on the nominal sections. The nominal inputs therefore stay those of typical, apart from the small moves of the sample's own currents and VP.
 
@@ -162,4 +162,4 @@ The model reads R_F 4.2 % high at every corner and puts code 1023 27 mV higher, 
 
 ## Run time
 
-A run of the bench took 41 to 60 CPU-seconds on one thread in the CI run, eight runs at a time, and 26 to 43 CPU-seconds in `signoff sim` runs two at a time on a shared machine. Rerun one at a time, the decks of the typical run took 13.7 s for the whole DAC's operating point and `.noise`, 5.2 s for `spread.sp` and 2.7 s for `nominal.sp`, and the model with its readings takes about 6 s. The explicit operating point of the whole DAC, which the block decks need first, costs about 5 s of that, because `.noise` solves its own operating point again (8.4 s for `.noise` alone on the same netlist). Grouping the per-generator noise totals took 74 s on its own until `measure/noise.py` searched them by sorting (doc/notes/model-noise-share-time.md).
+A run of the bench took 38 to 53 CPU-seconds on one thread in the CI run, four runs at a time, and 26 to 43 CPU-seconds in `signoff sim` runs two at a time on a shared machine. Rerun one at a time, the decks of the typical run took 13.7 s for the whole DAC's operating point and `.noise`, 5.2 s for `spread.sp` and 2.7 s for `nominal.sp`, and the model with its readings takes about 6 s. The explicit operating point of the whole DAC, which the block decks need first, costs about 5 s of that, because `.noise` solves its own operating point again (8.4 s for `.noise` alone on the same netlist). Grouping the per-generator noise totals took 74 s on its own until `measure/noise.py` searched them by sorting (doc/notes/model-noise-share-time.md).
