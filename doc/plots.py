@@ -80,31 +80,35 @@ def noise(runs):
     plt.close(figure)
 
 
-def settling(runs):
-    figure, (rise_axes, fall_axes) = plt.subplots(1, 2, sharey=True, figsize=SIZE)
+def edge_pair(runs, bench, name, titles, ylabel, traces):
+    """Two panels side by side, each a code edge at the four corners; traces(corner) gives both panels' (time, value) for one corner."""
+    figure, panels = plt.subplots(1, 2, sharey=True, figsize=SIZE)
     for corner in CORNERS:
-        wave = columns(runs / "dac_settling" / corner / "settling.txt", 2)
-        time_us, volts = wave[:, 0] * 1e6, wave[:, 1]
-        rise = (time_us >= 0.8) & (time_us <= 3.0)
-        fall = (time_us >= 5.8) & (time_us <= 8.0)
-        rise_axes.plot(time_us[rise] - 1.0, volts[rise], label=corner)
-        fall_axes.plot(time_us[fall] - 6.0, volts[fall], label=corner)
-    rise_axes.set_title("code 0 to 1023", fontsize=10)
-    fall_axes.set_title("code 1023 to 0", fontsize=10)
-    rise_axes.set_ylabel("OUT (V)")
-    for axes in (rise_axes, fall_axes):
+        for axes, (time_us, value) in zip(panels, traces(columns(runs / bench / corner / f"{name}.txt", 2), corner)):
+            axes.plot(time_us, value, label=corner)
+    for axes, title in zip(panels, titles):
+        axes.set_title(title, fontsize=10)
         axes.set_xlabel("time after the code edge (us)")
         axes.grid(True, linewidth=0.3)
-    fall_axes.legend(fontsize=8)
+    panels[0].set_ylabel(ylabel)
+    panels[1].legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(DOC / "settling.png", dpi=100)
+    figure.savefig(DOC / f"{name}.png", dpi=100)
     plt.close(figure)
 
 
+def settling(runs):
+    def traces(wave, corner):
+        time_us, volts = wave[:, 0] * 1e6, wave[:, 1]
+        rise = (time_us >= 0.8) & (time_us <= 3.0)
+        fall = (time_us >= 5.8) & (time_us <= 8.0)
+        return (time_us[rise] - 1.0, volts[rise]), (time_us[fall] - 6.0, volts[fall])
+
+    edge_pair(runs, "dac_settling", "settling", ("code 0 to 1023", "code 1023 to 0"), "OUT (V)", traces)
+
+
 def carry(runs):
-    figure, (down_axes, up_axes) = plt.subplots(1, 2, sharey=True, figsize=SIZE)
-    for corner in CORNERS:
-        wave = columns(runs / "dac_carry" / corner / "carry.txt", 2)
+    def traces(wave, corner):
         time_us, volts = wave[:, 0] * 1e6, wave[:, 1]
         down = (time_us >= 0.15) & (time_us <= 0.7)
         up = (time_us >= 0.65) & (time_us <= 1.2)
@@ -112,18 +116,9 @@ def carry(runs):
         lsb = level_512 - level_511
         if not lsb > 0:
             raise MeasureError(f"dac_carry at {corner}: code 511 is not below code 512")
-        down_axes.plot(time_us[down] - 0.2, (volts[down] - level_511) / lsb, label=corner)
-        up_axes.plot(time_us[up] - 0.7, (volts[up] - level_511) / lsb, label=corner)
-    down_axes.set_title("code 512 to 511", fontsize=10)
-    up_axes.set_title("code 511 to 512", fontsize=10)
-    down_axes.set_ylabel("OUT above code 511 (LSB)")
-    for axes in (down_axes, up_axes):
-        axes.set_xlabel("time after the code edge (us)")
-        axes.grid(True, linewidth=0.3)
-    up_axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOC / "carry.png", dpi=100)
-    plt.close(figure)
+        return (time_us[down] - 0.2, (volts[down] - level_511) / lsb), (time_us[up] - 0.7, (volts[up] - level_511) / lsb)
+
+    edge_pair(runs, "dac_carry", "carry", ("code 512 to 511", "code 511 to 512"), "OUT above code 511 (LSB)", traces)
 
 
 def main(argv=None):
