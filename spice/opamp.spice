@@ -12,8 +12,6 @@ XMin_p stage1 inp tail tail sg13_lv_pmos w=1200u l=2u ng=120 ad=228p as=231p pd=
 XMin_n mirror inn tail tail sg13_lv_pmos w=1200u l=2u ng=120 ad=228p as=231p pd=1245.6u ps=1266.2u $ matches XMin_p
 
 * Mirror load
-* A 56u/7u mirror stalled bias_startup at slow_cold on the supply ramp, a step-control failure
-* of the simulator that 48u/6u avoids (doc/notes/bias-startup-stall-mirror.md).
 XMmirror_in mirror mirror vss vss sg13_lv_nmos w=48u l=6u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ W/L 8 for 20 uA at the former VGS, long L keeps its noise share low
 XMmirror_out stage1 mirror vss vss sg13_lv_nmos w=48u l=6u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ matches XMmirror_in
 

@@ -8,4 +8,4 @@ Fix: the mirror is 48u/6u (8 fingers of 6 um), at the same W/L of 8, so its VGS 
 
 Note that the result still depends on the netlist, so a change in any block on VDD can bring the stall back. Runs: `signoff sim signoff/twigdac.toml bias_startup --corner slow_cold` on the extracted core, then copies of its run folder with one device changed.
 
-The stall came back once the charge dummies and the gate resistors of the carry fix were merged with this opamp: the 100 us ramp stopped at 39.1 us at slow_cold (VDD about 0.41 V), while the 1 us ramp and the EN case ran. In a copy of that run folder, the 100 us case ran through with a maximum step of 100 ns (73 CPU-s) and of 50 ns (113 CPU-s), and gave the same figure. The bench now allows at most 100 ns on the slow ramp as on the other two cases, instead of 500 ns, so the result no longer depends on which sizes happen to pass. Runs: `signoff sim signoff/twigdac.toml bias_startup --corner slow_cold` on the merged tree, then copies of its run folder with `maxstep` changed.
+The stall came back once the charge dummies and the gate resistors of the carry fix were merged with this opamp: the 100 us ramp stopped at 39.1 us at slow_cold (VDD about 0.41 V), while the 1 us ramp and the EN case ran. In a copy of that run folder, the 100 us case ran through with a maximum step of 100 ns (73 CPU-s) and of 50 ns (113 CPU-s), and gave the same figure. The bench now allows at most 100 ns on the slow ramp as on the other two cases, instead of 500 ns. That is the fix at the right place: the mirror's 48u/6u is kept for its W/L of 8, and no device is sized to dodge the stall any more. The 1 us ramp case ran with 100 ns steps here, but with the 56u/7u mirror it stalled at 100 ns too, so a later change on VDD can still bring a stall back. Runs: `signoff sim signoff/twigdac.toml bias_startup --corner slow_cold` on the merged tree, then copies of its run folder with `maxstep` changed.
