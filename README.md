@@ -154,23 +154,23 @@ The planted faults and what catches them:
 
 ## CI time
 
-A CI run of 55dfcc3, `.ci/run` in a clean clone with an empty HOME and a read-only copy of the shared folder beside it, passed in 25.7 minutes on 8 cores and took 98 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). Both `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS, and all four planted faults were caught. Its figures are those of the tables above and of the datasheet, and equal those of an earlier clean-clone run of 8f0055e, which ran eight benches at once and took 16.3 minutes and 113 CPU-minutes. `make signoff` therefore runs at most four at once. The time of each bench comes from its run folders in the run of 55dfcc3 (one ngspice thread a run, so close to its CPU time; the flow uses up to three threads):
+A CI run of 2149b23, `.ci/run` in a clean clone with an empty HOME and a read-only copy of the shared folder beside it, passed in 27.7 minutes on 8 cores and took 105 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). Both `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS, and all four planted faults were caught. Its figures are those of the tables above and of the datasheet, which come from the same figures in a clean-clone run of 55dfcc3 (the same circuits and benches), which took 25.7 minutes and 98 CPU-minutes. A run of 8f0055e, also the same, ran eight benches at once and took 16.3 minutes and 113 CPU-minutes, so `make signoff` runs at most four at once. The time of each bench comes from its run folders in the run of 2149b23 (one ngspice thread a run, so close to its CPU time; the flow uses up to three threads):
 
 | Bench | Runs | Minutes |
 |---|---|---|
 | dac_static | 30 samples | 33.0 |
-| dac_function | 4 corners | 21.2 |
-| bias_startup | 4 corners | 8.9 |
-| dac_settling | 4 corners | 5.8 |
-| dac_wakeup | 4 corners | 5.4 |
-| model | 4 corners, 2 samples | 4.8 |
-| dac_carry | 4 corners | 3.1 |
-| core_static | 30 samples | 2.7 |
-| buffer_loop | 4 corners | 2.7 |
-| dac_noise | 4 corners | 2.2 |
-| logic_flow | once | 1.6 |
-| main_loop, dac_span | 8 | 2.6 |
-| dac_psrr, dac_power, dac_powerdown, opamp_noise, cmdiv_ac, core_wiring, logic_bench | 22 | 1.7 |
-| planted faults | 4 | about 1 |
+| dac_function | 4 corners | 25.0 |
+| bias_startup | 4 corners | 9.4 |
+| dac_wakeup | 4 corners | 6.3 |
+| dac_settling | 4 corners | 5.5 |
+| model | 4 corners, 2 samples | 4.7 |
+| dac_carry | 4 corners | 3.5 |
+| core_static | 30 samples | 3.0 |
+| buffer_loop | 4 corners | 2.5 |
+| dac_noise | 4 corners | 2.4 |
+| logic_flow | once | 1.5 |
+| main_loop, dac_span | 8 | 2.4 |
+| dac_powerdown, dac_power, dac_psrr, opamp_noise, cmdiv_ac, core_wiring, logic_bench | 22 | 2.1 |
+| planted faults | 4 | about 1.5 |
 
-The routed decoder and the extracted core make `dac_static` and `dac_function` the costliest benches. CPU time on this machine moves by up to 40 % with the number of simulations running beside it (one sample of `dac_static` took 56 CPU-seconds alone and 67 to 93 with eight at once), so the 98 CPU-minutes leave little margin against the aim of 100. A machine with 2 cores would need about 50 minutes.
+The routed decoder and the extracted core make `dac_static` and `dac_function` the costliest benches. CPU time on this machine moves by up to 40 % with the number of simulations running beside it (one sample of `dac_static` took 56 CPU-seconds alone and 67 to 93 with eight at once), and the same sources took 98 and 105 CPU-minutes in two clean runs. The aim of 100 CPU-minutes is therefore not met reliably. The next places to cut are the 70 us transient of `dac_wakeup`, whose EN cycle could be much shorter, the 20 ns step cap of `dac_function`, and the 100 us ramp of `bias_startup`. A machine with 2 cores would need about 55 minutes.
