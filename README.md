@@ -154,7 +154,7 @@ The planted faults and what catches them:
 
 ## CI time
 
-A CI run of 2149b23, `.ci/run` in a clean clone with an empty HOME and a read-only copy of the shared folder beside it, passed in 27.7 minutes on 8 cores and took 105 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). Both `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS, and all four planted faults were caught. Its figures are those of the tables above and of the datasheet, which come from the same figures in a clean-clone run of 55dfcc3 (the same circuits and benches), which took 25.7 minutes and 98 CPU-minutes. A run of 8f0055e, also the same, ran eight benches at once and took 16.3 minutes and 113 CPU-minutes, so `make signoff` runs at most four at once. The time of each bench comes from its run folders in the run of 2149b23 (one ngspice thread a run, so close to its CPU time; the flow uses up to three threads):
+A CI run of 2149b23, `.ci/run` in a clean clone with an empty HOME and a read-only copy of the shared folder beside it, passed in 27.7 minutes on 8 cores and took 105 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). Both `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS, and all four planted faults were caught. Its figures equal those of the tables above and of the datasheet, which were taken from a clean-clone run of 55dfcc3 with the same circuits and benches (25.7 minutes and 98 CPU-minutes). A run of 8f0055e, also the same, ran eight benches at once and took 16.3 minutes and 113 CPU-minutes, so `make signoff` runs at most four at once. The time of each bench comes from its run folders in the run of 2149b23 (one ngspice thread a run, so close to its CPU time; the flow uses up to three threads):
 
 | Bench | Runs | Minutes |
 |---|---|---|
