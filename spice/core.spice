@@ -255,15 +255,16 @@ xm_dummy_dump_b0 dump sum_b0 dump vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=2.09p a
 * Termination switch, a copy of the leg switch
 xm_term leg_term term dump vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 
-* R_F, 1.2 units (24.0 kOhm)
+* R_F, 1 + 2/9 units (24.4 kOhm)
 xr_f_1 vg f_1 vss rppd w=1u l=77.575u b=0 m=1
 xr_f_2 f_1 out vss rppd w=1u l=77.575u b=0 m=1
 xr_f_3 f_1 out vss rppd w=1u l=77.575u b=0 m=1
 xr_f_4 f_1 out vss rppd w=1u l=77.575u b=0 m=1
 xr_f_5 f_1 out vss rppd w=1u l=77.575u b=0 m=1
-xr_f_6 f_1 out vss rppd w=1u l=77.575u b=0 m=1
+xr_f_6 f_1 f_2 vss rppd w=1u l=77.575u b=0 m=1
+xr_f_7 f_2 out vss rppd w=1u l=77.575u b=0 m=1
 
-* R_INJ, 6/13 unit (9.23 kOhm)
+* R_INJ, 7/15 unit (9.33 kOhm)
 xr_inj_a vg vss vss rppd w=1u l=77.575u b=0 m=1
 xr_inj_b vg vss vss rppd w=1u l=77.575u b=0 m=1
 xr_inj_1 vg inj_1 vss rppd w=1u l=77.575u b=0 m=1
@@ -271,7 +272,8 @@ xr_inj_2 inj_1 inj_2 vss rppd w=1u l=77.575u b=0 m=1
 xr_inj_3 inj_2 inj_3 vss rppd w=1u l=77.575u b=0 m=1
 xr_inj_4 inj_3 inj_4 vss rppd w=1u l=77.575u b=0 m=1
 xr_inj_5 inj_4 inj_5 vss rppd w=1u l=77.575u b=0 m=1
-xr_inj_6 inj_5 vss vss rppd w=1u l=77.575u b=0 m=1
+xr_inj_6 inj_5 inj_6 vss rppd w=1u l=77.575u b=0 m=1
+xr_inj_7 inj_6 vss vss rppd w=1u l=77.575u b=0 m=1
 
 * C_F across R_F. It is a single device because the phase margin bench sets its value.
 xc_f vg out cap_cmim w=25.9u l=25.9u m=1 $ 1.0 pF, balances the VG capacitance for 65 deg at fast
