@@ -84,12 +84,12 @@ foreach case 1 2 3
     set before = 20u
   end
   reset
-  save v(vdd) v(en) v(xdut.xbias.res_top)
+  save v(vdd) v(en) v(xdut.xbias.xcore.res_top)
   tran $step $stop 0 $maxstep
 
   * Final values, from the last point
   let last = length(time) - 1
-  let bias = v(xdut.xbias.res_top)
+  let bias = v(xdut.xbias.xcore.res_top)
   let vdd_final = v(vdd)[last]
   let bias_final = bias[last]
   let ending = time ge $before

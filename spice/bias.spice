@@ -1,5 +1,6 @@
-* Constant-gm bias for the two opamps
-.subckt bias ibias_a ibias_b en vdd vss
+* Constant-gm bias of the opamps
+
+.subckt bias_core nmos_gate cascode_gate en vdd vss
 
 * Enable inverter
 XMINVP enable_n en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives the header and four small gates
@@ -51,19 +52,42 @@ XMKOFF kick enable_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p p
 XMKICK1 pmos_gate kick kick_mid vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sinks tens of uA to pull the mirror gate down quickly
 XMKICK2 kick_mid kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked with XMKICK1 for low leakage
 
-* Output A
-XMSWA ibias_a en cascode_a vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ narrow for low leakage, 45 mV drop at slow
-XMCA cascode_a cascode_gate mirror_a vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ unit, same density as the XMC2 cascodes
-XMOA mirror_a nmos_gate vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ unit, 1:1 with XMN1
-
-* Output B
-XMSWB ibias_b en cascode_b vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ narrow for low leakage, 45 mV drop at slow
-XMCB cascode_b cascode_gate mirror_b vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ unit, same density as the XMC2 cascodes
-XMOB mirror_b nmos_gate vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ unit, 1:1 with XMN1
-
 * Estimated wire loads
 XW1 nmos_gate vss cparasitic c=10f
 XW2 cascode_gate vss cparasitic c=10f
 XW3 pmos_gate vss cparasitic c=10f
 
+.ends bias_core
+
+* One output, 5 uA into an opamp's bias diode while on is high
+.subckt bias_output ibias on nmos_gate cascode_gate vss
+XMSW ibias on cascode vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ narrow for low leakage, 45 mV drop at slow
+XMC cascode cascode_gate mirror vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ unit, same density as the XMC2 cascodes
+XMO mirror nmos_gate vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ unit, 1:1 with XMN1
+.ends bias_output
+
+* Single channel: opamps A and B
+.subckt bias ibias_a ibias_b en vdd vss
+xcore nmos_gate cascode_gate en vdd vss bias_core
+xoutput_a ibias_a en nmos_gate cascode_gate vss bias_output
+xoutput_b ibias_b en nmos_gate cascode_gate vss bias_output
 .ends bias
+
+* Two channels: the core and both opamps B run while either EN is high, and each opamp A
+* follows its own channel's EN. Either is handed on to the drivers and the opamps B.
+.subckt bias_dual ibias_a_a ibias_b_a ibias_a_b ibias_b_b either en_a en_b vdd vss
+
+* Either EN
+XMNORP1 nor_mid en_a vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked pull-up, twice the inverter's width
+XMNORP2 either_n en_b nor_mid vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked pull-up, twice the inverter's width
+XMNORN1 either_n en_a vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, drives one inverter
+XMNORN2 either_n en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, drives one inverter
+XMEITHERP either either_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives both decoders, both opamps B and the core
+XMEITHERN either either_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives both decoders, both opamps B and the core
+
+xcore nmos_gate cascode_gate either vdd vss bias_core
+xoutput_a_a ibias_a_a en_a nmos_gate cascode_gate vss bias_output
+xoutput_b_a ibias_b_a either nmos_gate cascode_gate vss bias_output
+xoutput_a_b ibias_a_b en_b nmos_gate cascode_gate vss bias_output
+xoutput_b_b ibias_b_b either nmos_gate cascode_gate vss bias_output
+.ends bias_dual
