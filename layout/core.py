@@ -59,6 +59,7 @@ SPACE = 0.6               # space between tracks
 STUB = (-0.2, 1.2)        # stub from a head to its track (Metal1), x from the unit's origin
 HALF_STUBS = {+1: (-0.2, 0.35), -1: (0.65, 1.2)}  # where a column has different nets above and below
 WIDE = {"ref": 4.0, **{f"n{k}": 3.0 for k in range(7)}, "vg": 3.0, "f_1": 3.0, "vss": 3.0, "out": 5.0}
+WIDE_IN_CHANNEL = {(1, "out"): 3.0}   # OUT in channel 1 carries only the ninth of R_F's current that its string takes
 VERTICAL = 2.0            # Metal3 width of the leg drops, the VG spine and the OUT wire
 SPINE_BASE = 6.0          # the VG spine's width over dummy row 0
 RISER_OFFSET = {"out": 7.0, "vss": -8.0}   # via stacks of the risers, clear of the spine
@@ -104,13 +105,20 @@ LEGS = {  # leg: (end pair, crossing pair, side of its switches)
 # A 4-unit series arm takes one pair and crosses the array in channel 2: (pair, side of its start)
 ARMS = {"n6": (36, "left"), "n5": (35, "right"), "n4": (33, "left"), "n3": (31, "right"),
         "n2": (30, "left"), "n1": (28, "right"), "n0": (26, "left")}
-# R_F and R_INJ fill columns 38 to 46 about the dummy centre column, half of each in either row and every pair
-# of places mirrored through the centre: (instance, row, column, channel of its first net)
-MIDDLE = [("xr_f_1", 1, 41, 0), ("xr_f_2", 1, 43, 1), ("xr_f_3", 1, 40, 1), ("xr_f_4", 2, 41, 1), ("xr_f_5", 2, 43, 1),
-          ("xr_f_6", 2, 44, 1), ("xr_inj_a", 1, 44, 0), ("xr_inj_b", 2, 40, 2)]
-INJECTION = (["xr_inj_1", "xr_inj_2", "xr_inj_3", "xr_inj_4", "xr_inj_5", "xr_inj_6"],
-             [(2, 38), (2, 39), (2, 45), (1, 45), (1, 46), (1, 39)], 2)
-MIDDLE_DUMMIES = [(1, 38), (1, 42), (2, 42), (2, 46)]
+# R_F and R_INJ fill columns 38 to 46 about the dummy centre column, each group centred in x. Both groups have an
+# odd count, so R_F sits 3 to 4 and R_INJ 5 to 4 in the two rows, the least offset in y that they allow. R_F's
+# series unit and two parallel units lie in row 1, and its other two parallel units and its two-unit string in
+# row 2; the string returns to OUT in channel 1. R_INJ's parallel units are a pair mirrored through the centre,
+# and its string turns over its own columns, so that three of its links are straps in channel 1.
+# Each entry is a string: (instances, places, channel of its first net).
+MIDDLE = [
+    (["xr_f_1"], [(1, 41)], 0),
+    (["xr_f_2"], [(1, 40)], 1), (["xr_f_3"], [(1, 43)], 1), (["xr_f_4"], [(2, 41)], 1), (["xr_f_5"], [(2, 43)], 1),
+    (["xr_f_6", "xr_f_7"], [(2, 40), (2, 46)], 1),
+    (["xr_inj_a"], [(1, 46)], 0), (["xr_inj_b"], [(2, 38)], 2),
+    ([f"xr_inj_{k}" for k in range(1, 8)], [(2, 45), (1, 45), (1, 44), (2, 44), (2, 39), (1, 39), (1, 38)], 2),
+]
+MIDDLE_DUMMIES = [(1, 42), (2, 42)]
 
 # C_F
 CAP = {"w": "25.9u", "l": "25.9u"}
@@ -238,9 +246,8 @@ class Core:
             columns = [pair, pair, mirror(pair), mirror(pair)]
             columns = columns if side == "left" else [mirror(column) for column in columns]
             self.string([f"xr_{arm}_{k}" for k in range(1, 5)], list(zip([1, 2, 2, 1], columns)), 0)
-        for name, row, column, channel in MIDDLE:
-            self.string([name], [(row, column)], channel)
-        self.string(*INJECTION)
+        for names, places, channel in MIDDLE:
+            self.string(names, places, channel)
         if len(self.units) != len(self.nets):
             sys.exit(f"{len(self.units)} units placed, but the schematic holds {len(self.nets)}")
         for row in range(ROWS):
@@ -264,10 +271,13 @@ class Core:
         self.channels[0].pins["out"].append(Pin("out", None, 0, "edge", x=CAP_X + CAP_SIZE / 2))
 
         # Nets that cross an active row do so over the dummy centre column: VG on Metal3, OUT on TopMetal1,
-        # and R_INJ's return on Metal4 and Metal5 down to its own band to the VSS pin
-        self.risers = {"vg": ("Metal3", [0, 2]), "out": ("TopMetal1", [0, 2]), "vss": ("Metal5", [0, 1])}
-        for net, (layer, indices) in self.risers.items():
-            for index in indices:
+        # and R_INJ's return on Metal4 and Metal5 down to its own band to the VSS pin. Each is tapped in every
+        # channel that holds its heads, VG and OUT in channel 0 too for the bus and the wire to C_F.
+        for net, layer in (("vg", "Metal3"), ("out", "TopMetal1"), ("vss", "Metal5")):
+            indices = {channel.index for channel in self.channels
+                       if any(pin.kind == "head" for pin in channel.pins.get(net, []))}
+            self.risers[net] = (layer, sorted(indices | ({0} if net != "vss" else set())))
+            for index in self.risers[net][1]:
                 kind, x = ("spine", CENTRE_X) if net == "vg" else ("riser", CENTRE_X + RISER_OFFSET[net])
                 self.channels[index].pins[net].append(Pin(net, None, 0, kind, x=x))
 
@@ -281,10 +291,15 @@ class Core:
             if len(pins) == 2 and len({pin.column for pin in pins}) == 1 and {pin.kind for pin in pins} <= {"head", "drop"}:
                 channel.straps.add(net)
                 continue
-            spans.append((min(pin.x for pin in pins) - 0.7, max(pin.x for pin in pins) + 0.7, net))
+
+            # A track's span takes in the Metal2 pads of its via stacks
+            reach = [STACK_LENGTH / 2 if pin.kind == "riser" else SPINE_BASE / 2 if pin.kind == "spine" and channel.index == 0
+                     else VERTICAL / 2 if pin.kind == "spine" else 0.7 for pin in pins]
+            spans.append((min(pin.x - extent for pin, extent in zip(pins, reach)),
+                          max(pin.x + extent for pin, extent in zip(pins, reach)), net))
         slots = []
         for left, right, net in sorted(spans):
-            width = WIDE.get(net, TRACK)
+            width = WIDE_IN_CHANNEL.get((channel.index, net), WIDE.get(net, TRACK))
             slot = next((slot for slot in slots if slot["end"] + SPACE < left and slot["width"] == width), None)
             if slot is None:
                 slot = {"end": right, "width": width, "nets": []}
@@ -414,21 +429,26 @@ class Core:
             x = column_x(column)
             self.box("Metal1", x + STUB[0], self.rows[0] - 0.43, x + STUB[1], self.rows[-1] + BODY + 0.43)
 
-        # VG spine: wide over dummy row 0, then over the centre column to the VG tracks of channels 0 and 2
-        tracks = [self.channels[index].tracks["vg"] for index in (0, 2)]
-        middles = [y + width / 2 for y, width in tracks]
+        # VG spine: wide over dummy row 0, then over the centre column to the VG tracks above
+        tracks = [self.channels[index].tracks["vg"] for index in self.risers["vg"][1]]
         wide = self.box("Metal3", CENTRE_X - SPINE_BASE / 2, VG_BUS[0], CENTRE_X + SPINE_BASE / 2, sum(tracks[0]))
-        self.box("Metal3", CENTRE_X - VERTICAL / 2, VG_BUS[0], CENTRE_X + VERTICAL / 2, sum(tracks[1]))
+        self.box("Metal3", CENTRE_X - VERTICAL / 2, VG_BUS[0], CENTRE_X + VERTICAL / 2, sum(tracks[-1]))
         cuts = self.vias("Via3", db.DBox(wide.left, VG_BUS[0], wide.right, VG_BUS[1]))
-        ohm = VIA["Via3"] / cuts + SHEET["Metal3"] * (middles[0] - sum(VG_BUS) / 2) / SPINE_BASE
+        ohm = VIA["Via3"] / cuts + SHEET["Metal3"] * (tracks[0][0] + tracks[0][1] / 2 - sum(VG_BUS) / 2) / SPINE_BASE
         self.join("vg_pin", ("riser", "vg", 0), ohm, "vg")
-        self.join(("riser", "vg", 0), ("riser", "vg", 2), SHEET["Metal3"] * (middles[1] - middles[0]) / VERTICAL, "vg")
+        self.riser_edges("vg", SHEET["Metal3"])
 
-        # OUT riser from channel 2 down to channel 0
-        low, high = (self.channels[index].tracks["out"] for index in (0, 2))
-        self.box("TopMetal1", CENTRE_X - VERTICAL / 2, low[0], CENTRE_X + VERTICAL / 2, sum(high))
-        self.join(("riser", "out", 0), ("riser", "out", 2),
-                  SHEET["TopMetal1"] * (high[0] + high[1] / 2 - low[0] - low[1] / 2) / VERTICAL, "out")
+        # OUT riser over the channels that hold OUT heads, down to channel 0
+        tracks = [self.channels[index].tracks["out"] for index in self.risers["out"][1]]
+        self.box("TopMetal1", CENTRE_X - VERTICAL / 2, tracks[0][0], CENTRE_X + VERTICAL / 2, sum(tracks[-1]))
+        self.riser_edges("out", SHEET["TopMetal1"])
+
+    def riser_edges(self, net, sheet):
+        """The riser of a net over the centre column, from the tap of one channel to the next."""
+        indices = self.risers[net][1]
+        middles = [self.channels[index].tracks[net][0] + self.channels[index].tracks[net][1] / 2 for index in indices]
+        for low, high, bottom, top in zip(indices, indices[1:], middles, middles[1:]):
+            self.join(("riser", net, low), ("riser", net, high), sheet * (top - bottom) / VERTICAL, net)
 
     # Switch row
     def switch(self, x, gate, source):
@@ -534,18 +554,25 @@ class Core:
     def draw_return(self):
         """R_INJ's return: Metal4 and Metal5 over the centre column, a TopMetal1 band over dummy row 0 and down
         beside the switch row, and a via stack onto the VSS pin."""
-        low, high = (self.channels[index].tracks["vss"] for index in (0, 1))
+        indices = self.risers["vss"][1]
+        high = self.channels[indices[-1]].tracks["vss"]
         band = self.box("TopMetal1", self.pin_left - SLAB - 0.6, self.rows[0] + BODY - 2.0 - BAND,
                         CENTRE_X + SPINE_BASE / 2, self.rows[0] + BODY - 2.0)
+
+        # Wide up to channel 0's VSS track, or through channel 0 where it has none
+        low = self.channels[0].tracks.get("vss", (self.rows[1] - 0.93 - 3.0, 3.0))
         for layer in ("Metal4", "Metal5"):
             self.box(layer, CENTRE_X - VERTICAL / 2, band.bottom, CENTRE_X + VERTICAL / 2, sum(high))
             self.box(layer, CENTRE_X - SPINE_BASE / 2, band.bottom, CENTRE_X + SPINE_BASE / 2, sum(low))
         landing = self.box("Metal4", CENTRE_X - SPINE_BASE / 2, band.bottom, CENTRE_X + SPINE_BASE / 2, band.top)
         ohm = self.stack(landing, "Metal4", "TopMetal1")
         sheet = SHEET["Metal4"] / 2
-        self.join(("riser", "vss", 1), ("riser", "vss", 0),
-                  sheet * (high[0] + high[1] / 2 - low[0] - low[1] / 2) / VERTICAL, "vss")
-        self.join(("riser", "vss", 0), "band", sheet * (low[0] + low[1] / 2 - band.center().y) / SPINE_BASE + ohm, "vss")
+        self.riser_edges("vss", sheet)
+        base = ("riser", "vss", 0)
+        if indices[0] != 0:
+            self.join(("riser", "vss", indices[0]), base,
+                      sheet * (high[0] + high[1] / 2 - low[0] - low[1] / 2) / VERTICAL, "vss")
+        self.join(base, "band", sheet * (low[0] + low[1] / 2 - band.center().y) / SPINE_BASE + ohm, "vss")
 
         # Down beside the switch row onto the pin's own Metal1
         slab = db.DBox(band.left, TAP_LOW + 0.08, self.pin_left - 0.6, ROW0_Y - 1.0)

@@ -19,7 +19,12 @@ GROUPS = [*core.LEGS, *core.ARMS, "f", "inj"]
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def placed():
+    return core.Core().build()
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory, placed):
     folder = tmp_path_factory.mktemp("core")
     subprocess.run([sys.executable, str(ROOT / "layout/core.py"), "--out", str(folder)], cwd=ROOT, check=True,
                    capture_output=True, timeout=300)
@@ -31,7 +36,6 @@ def drawn(tmp_path_factory):
         if instance.cell.name.startswith("rppd"):
             box = instance.dbbox()
             bodies[round(box.left + 0.2, 3), round(box.bottom + 0.61, 3)] = instance
-    placed = core.Core().build()
     names = {}
     for (row, column), (name, bottom, upper) in placed.units.items():
         origin = (round(core.column_x(column), 3), round(placed.rows[row], 3))
@@ -64,8 +68,26 @@ def test_group_centroid_at_array_centre(drawn, group):
     active = [origin for origin, name in names.items() if name != "dummy"]
     centre = (sum(x for x, y in active) / len(active), sum(y for x, y in active) / len(active))
     members = [origin for origin, name in names.items() if name.startswith(f"xr_{group}_")]
-    assert len(members) == {"f": 6, "inj": 8}.get(group, 4 if group in core.ARMS else 8)
+    assert len(members) == {"f": 7, "inj": 9}.get(group, 4 if group in core.ARMS else 8)
     x = sum(x for x, y in members) / len(members)
     y = sum(y for x, y in members) / len(members)
     assert x == pytest.approx(centre[0], abs=0.01)
-    assert y == pytest.approx(centre[1], abs=0.01)
+
+    # An odd group in two rows sits one unit more in one row than in the other, and no closer
+    rows = sorted({y for x, y in active})
+    offset = (rows[1] - rows[0]) / 2 / len(members) if len(members) % 2 else 0.0
+    assert abs(y - centre[1]) == pytest.approx(offset, abs=0.01)
+
+
+def test_middle_holds_only_the_centre_dummies(placed):
+    middle = {place: unit[0] for place, unit in placed.units.items() if place[0] in (1, 2) and 38 <= place[1] <= 46}
+    dummies = sorted(place for place, name in middle.items() if name == "dummy")
+    assert dummies == [(1, core.CENTRE), (2, core.CENTRE)]
+    assert sum(name.startswith("xr_f_") for name in middle.values()) == 7
+    assert sum(name.startswith("xr_inj_") for name in middle.values()) == 9
+
+
+def test_parallel_units_of_injection_mirror_through_the_centre(placed):
+    places = {unit[0]: place for place, unit in placed.units.items()}
+    (row, column), (other_row, other_column) = places["xr_inj_a"], places["xr_inj_b"]
+    assert (row + other_row, column + other_column) == (core.ROWS - 1, core.COLUMNS - 1)
