@@ -18,7 +18,8 @@ xr_f_2 f_1 out 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_f_3 f_1 out 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_f_4 f_1 out 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_f_5 f_1 out 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
-xr_f_6 f_1 out 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
+xr_f_6 f_1 f_2 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
+xr_f_7 f_2 out 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_inj_a vg 0 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_inj_b vg 0 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_inj_1 vg inj_1 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
@@ -26,7 +27,8 @@ xr_inj_2 inj_1 inj_2 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_inj_3 inj_2 inj_3 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_inj_4 inj_3 inj_4 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_inj_5 inj_4 inj_5 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
-xr_inj_6 inj_5 0 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
+xr_inj_6 inj_5 inj_6 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
+xr_inj_7 inj_6 0 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xc_f vg out cap_cmim w=25.9u l=25.9u m=1 $ 1.0 pF as in the core
 cvg vg 0 1.5p $ switches and wiring on VG
 cload out 0 20p $ output load
@@ -41,7 +43,8 @@ xr_fr_2 fr_1 out_ref 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_fr_3 fr_1 out_ref 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_fr_4 fr_1 out_ref 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_fr_5 fr_1 out_ref 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
-xr_fr_6 fr_1 out_ref 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
+xr_fr_6 fr_1 fr_2 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
+xr_fr_7 fr_2 out_ref 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_injr_a vg_ref 0 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_injr_b vg_ref 0 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_injr_1 vg_ref injr_1 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
@@ -49,7 +52,8 @@ xr_injr_2 injr_1 injr_2 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_injr_3 injr_2 injr_3 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_injr_4 injr_3 injr_4 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xr_injr_5 injr_4 injr_5 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
-xr_injr_6 injr_5 0 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
+xr_injr_6 injr_5 injr_6 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
+xr_injr_7 injr_6 0 0 rppd w=1u l=77.575u b=0 m=1 $ core unit, 20 kOhm
 xc_fr vg_ref out_ref cap_cmim w=25.9u l=25.9u m=1 $ 1.0 pF as in the core
 cvg_ref vg_ref 0 1.5p $ switches and wiring on VG
 cload_ref out_ref 0 20p $ output load
