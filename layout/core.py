@@ -570,8 +570,9 @@ class Core:
         self.riser_edges("vss", sheet)
         base = ("riser", "vss", 0)
         if indices[0] != 0:
+            first = self.channels[indices[0]].tracks["vss"]
             self.join(("riser", "vss", indices[0]), base,
-                      sheet * (high[0] + high[1] / 2 - low[0] - low[1] / 2) / VERTICAL, "vss")
+                      sheet * (first[0] + first[1] / 2 - low[0] - low[1] / 2) / VERTICAL, "vss")
         self.join(base, "band", sheet * (low[0] + low[1] / 2 - band.center().y) / SPINE_BASE + ohm, "vss")
 
         # Down beside the switch row onto the pin's own Metal1
