@@ -1,4 +1,4 @@
-* dac_wakeup: code 512 after a 1 us supply ramp with EN high, then after EN low from 30 us to 40 us
+* dac_wakeup: code 512 after a 1 us supply ramp with EN high, then after EN low from 10 us to 15 us
 .include ../spice/twigdac.spice
 .include fixture.spice
 .param vdd=1.2 vref=0.9
@@ -7,7 +7,7 @@ xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 en ref out vdd 0 twigdac
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vlogic vdd_logic 0 pwl(0 0 1u {vdd})
-venable en_in 0 pwl(0 0 30u 0 30.001u {vdd} 40u {vdd} 40.001u 0)
+venable en_in 0 pwl(0 0 10u 0 10.001u {vdd} 15u {vdd} 15.001u 0)
 
 * Code 512, following the logic supply; the sources give the complement of each bit
 vcode9 d9_in 0 dc 0
@@ -28,11 +28,11 @@ vcode0 d0_in vdd_logic dc 0
 .control
 set num_threads=1
 save v(out)
-tran 10n 70u 0 100n
+tran 10n 25u 0 100n
 echo "edge_supply = 0.95e-06"
-echo "edge_disable = 3.00005e-05"
-echo "edge_enable = 4.00005e-05"
-echo "edge_end = 7e-05"
+echo "edge_disable = 1.00005e-05"
+echo "edge_enable = 1.50005e-05"
+echo "edge_end = 2.5e-05"
 wrdata wakeup.txt v(out)
 .endc
 .end
