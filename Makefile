@@ -5,8 +5,9 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := dac_function dac_static dac_span dac_noise dac_settling dac_carry main_loop buffer_loop bias_startup dac_power dac_powerdown dac_psrr
+DUAL_BENCHES := dual_function dual_static dual_span dual_noise dual_settling dual_buffer_loop dual_startup dual_power
 
-.PHONY: setup test typical signoff generated pending layout ramp decoder plots skew
+.PHONY: setup test typical dual signoff generated pending layout ramp decoder plots skew
 
 # Tools that the machine must carry, and Python packages from PyPI
 setup:
@@ -21,6 +22,10 @@ test:
 # The whole DAC at the typical corner, without mismatch samples
 typical: layout
 	signoff sim signoff/twigdac.toml $(TYPICAL_BENCHES) --corner typical --samples 0
+
+# The two-channel DAC at the typical corner, without mismatch samples
+dual: layout
+	signoff sim signoff/dual.toml $(DUAL_BENCHES) --corner typical --samples 0 --out build/sim/dual_typical
 
 # The drawn core: build/core.gds and the picture of the array
 layout:
