@@ -73,21 +73,21 @@ xoutput_a ibias_a en nmos_gate cascode_gate vss bias_output
 xoutput_b ibias_b en nmos_gate cascode_gate vss bias_output
 .ends bias
 
-* Two channels: the core and both opamps B run while either EN is high, and each opamp A
-* follows its own channel's EN. Either is handed on to the drivers and the opamps B.
-.subckt bias_dual ibias_a_a ibias_b_a ibias_a_b ibias_b_b either en_a en_b vdd vss
+* Two channels: each opamp A runs while its channel's on is high, and the core and both
+* opamps B while either is. Either is handed on to the drivers and the opamps B.
+.subckt bias_dual ibias_a_a ibias_b_a ibias_a_b ibias_b_b either on_a on_b vdd vss
 
-* Either EN
-XMNORP1 nor_mid en_a vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked pull-up, twice the inverter's width
-XMNORP2 either_n en_b nor_mid vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked pull-up, twice the inverter's width
-XMNORN1 either_n en_a vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, drives one inverter
-XMNORN2 either_n en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, drives one inverter
+* Either channel on
+XMNORP1 nor_mid on_a vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked pull-up, twice the inverter's width
+XMNORP2 either_n on_b nor_mid vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked pull-up, twice the inverter's width
+XMNORN1 either_n on_a vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, drives one inverter
+XMNORN2 either_n on_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, drives one inverter
 XMEITHERP either either_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives both decoders, both opamps B and the core
 XMEITHERN either either_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives both decoders, both opamps B and the core
 
 xcore nmos_gate cascode_gate either vdd vss bias_core
-xoutput_a_a ibias_a_a en_a nmos_gate cascode_gate vss bias_output
+xoutput_a_a ibias_a_a on_a nmos_gate cascode_gate vss bias_output
 xoutput_b_a ibias_b_a either nmos_gate cascode_gate vss bias_output
-xoutput_a_b ibias_a_b en_b nmos_gate cascode_gate vss bias_output
+xoutput_a_b ibias_a_b on_b nmos_gate cascode_gate vss bias_output
 xoutput_b_b ibias_b_b either nmos_gate cascode_gate vss bias_output
 .ends bias_dual

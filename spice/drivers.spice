@@ -187,17 +187,18 @@ xw_term term vss cparasitic c=20f
 .ends drivers
 
 * Standby of the two-channel DAC
-* While EN of its channel is low, or for about 1 us after it rises, a channel's code is held at
-* 1023, which steers every leg to DUMP. The ladder then draws the same current from REF as when
-* it runs, and a waking channel lands its legs on VG only once its opamp A holds it. The logic
-* is a few kit cells around an RC timer, so it is drawn by hand: the flow would add a buffer on
-* every port and has no view of the timer.
+* While EN of its channel is low, or for about 1 us after it rises (an RC timer), a channel's
+* code is held at 1023, which steers every leg to DUMP. The ladder then draws the same current
+* from REF as when it runs, and a waking channel lands its legs on VG only once its opamp A
+* holds it. When EN falls the legs go to DUMP at once and A stays on for the timer's 1 us more,
+* so no leg is on VG while A lets go of it. The logic is a few kit cells around the timers, so
+* it is drawn by hand: the flow would add a buffer on every port and has no view of a timer.
 .subckt standby da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 en_a en_b
 + code_a9 code_a8 code_a7 code_a6 code_a5 code_a4 code_a3 code_a2 code_a1 code_a0
-+ code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 vdd vss
++ code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 on_a on_b vdd vss
 
-xtimer_a en_a park_a vdd vss wake_timer
-xtimer_b en_b park_b vdd vss wake_timer
+xtimer_a en_a park_a on_a vdd vss wake_timer
+xtimer_b en_b park_b on_b vdd vss wake_timer
 
 * Codes, forced to 1023 while parked
 xhold_a9 code_a9 da9 park_a vdd vss sg13g2_or2_1
@@ -223,14 +224,15 @@ xhold_b1 code_b1 db1 park_b vdd vss sg13g2_or2_1
 xhold_b0 code_b0 db0 park_b vdd vss sg13g2_or2_1
 .ends standby
 
-* Wake timer: park falls about 1 us after EN rises, and rises with EN at once
-.subckt wake_timer en park vdd vss
+* Wake timer: park falls about 1 us after EN rises and rises with EN at once; on, which enables
+* opamp A and its bias, rises with EN and falls about 1 us after it
+.subckt wake_timer en park on vdd vss
 xen_n en_n en vdd vss sg13g2_inv_1
 xen_drive en_drive en_n vdd vss sg13g2_inv_1
 xr_delay en_drive timer vss rhigh w=0.5u l=300u b=0 m=1 $ about 820 kOhm, with the capacitor 1.5 us
 xc_delay timer vss cap_cmim w=36u l=36u m=1 $ about 1.9 pF
-XMreset timer en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ empties the timer within 10 ns of EN falling
 xready_n ready_n timer vdd vss sg13g2_inv_1
 xready ready ready_n vdd vss sg13g2_inv_1
 xpark park en ready vdd vss sg13g2_nand2_1
+xon on en ready vdd vss sg13g2_or2_1
 .ends wake_timer
