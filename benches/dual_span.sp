@@ -9,9 +9,10 @@ vlogic vdd_logic 0 dc {vdd}
 
 .control
 set num_threads=1
+save v(out_a) v(out_b) v(ref)
 let supply = @vsupply[dc]
 set level = "$&supply"
-set gmin_stepping = 0
+let span = $temp - 27
 
 * States: both enabled, a alone, b alone
 foreach case 1 2 3
@@ -41,14 +42,21 @@ foreach case 1 2 3
       alter vcode_a$bit dc = $source
       alter vcode_b$bit dc = $source
     end
+
+    * Source stepping finds every state at 27 C, but at slow_cold it fails and the transient
+    * that follows lands on a false state (OUT near 0 V). There the state is solved at 27 C and
+    * then once more at the corner's temperature, starting from the first solution.
     optran 0 0 1 1e-11 1e-9 0
-    op
-    let value_a = v(out_a)
-    let value_b = v(out_b)
-    let value_ref = v(ref)
-    echo "reading $state a $code $&value_a"
-    echo "reading $state b $code $&value_b"
-    echo "reading $state ref $code $&value_ref"
+    if $&span = 0
+      op
+    else
+      dc temp 27 $temp $&span
+    end
+    let last = length(v(ref)) - 1
+    let reading_{$state}_a_c$code = v(out_a)[last]
+    let reading_{$state}_b_c$code = v(out_b)[last]
+    let reading_{$state}_ref_c$code = v(ref)[last]
+    print reading_{$state}_a_c$code reading_{$state}_b_c$code reading_{$state}_ref_c$code
     destroy all
   end
 end
