@@ -49,13 +49,15 @@ foreach case 1 2 3
     optran 0 0 1 1e-11 1e-9 0
     if $&span = 0
       op
+      let reading_{$state}_a_c$code = v(out_a)
+      let reading_{$state}_b_c$code = v(out_b)
+      let reading_{$state}_ref_c$code = v(ref)
     else
       dc temp 27 $temp $&span
+      let reading_{$state}_a_c$code = v(out_a)[1]
+      let reading_{$state}_b_c$code = v(out_b)[1]
+      let reading_{$state}_ref_c$code = v(ref)[1]
     end
-    let last = length(v(ref)) - 1
-    let reading_{$state}_a_c$code = v(out_a)[last]
-    let reading_{$state}_b_c$code = v(out_b)[last]
-    let reading_{$state}_ref_c$code = v(ref)[last]
     print reading_{$state}_a_c$code reading_{$state}_b_c$code reading_{$state}_ref_c$code
     destroy all
   end

@@ -66,11 +66,11 @@ foreach case 1 2 3 4 5 6
   optran 0 0 1 1e-11 1e-9 0
   if $&span = 0
     op
+    let reading_{$state}_{$victim}_c512 = v(out_$victim)
   else
     dc temp 27 $temp $&span
+    let reading_{$state}_{$victim}_c512 = v(out_$victim)[1]
   end
-  let values = v(out_$victim)
-  let reading_{$state}_{$victim}_c512 = values[length(values) - 1]
   print reading_{$state}_{$victim}_c512
   destroy all
 end
