@@ -29,7 +29,8 @@ destroy all
 
 * Enabled states: both, a alone, b alone. The circuit is static there, so the operating point
 * gives the average power. Each state is solved at 27 C and then at the corner's temperature,
-* because source stepping fails at slow_cold.
+* because source stepping fails at slow_cold. The transient fallback is off, so a state that
+* still fails stops the run.
 save i(vsupply)
 foreach case 1 2 3
   if $case = 1
@@ -46,7 +47,7 @@ foreach case 1 2 3
     alter venable_a dc = $level
     alter venable_b dc = 0
   end
-  optran 0 0 1 1e-11 1e-9 0
+  optran 0 0 1 0 0 0
   if $&span = 0
     op
     let power = -i(vsupply)*$level*1e6

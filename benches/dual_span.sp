@@ -45,8 +45,9 @@ foreach case 1 2 3
 
     * Source stepping finds every state at 27 C, but at slow_cold it fails and the transient
     * that follows lands on a false state (OUT near 0 V). There the state is solved at 27 C and
-    * then once more at the corner's temperature, starting from the first solution.
-    optran 0 0 1 1e-11 1e-9 0
+    * then once more at the corner's temperature, starting from the first solution. The
+    * transient fallback is off, so a state that still fails stops the run.
+    optran 0 0 1 0 0 0
     if $&span = 0
       op
       let reading_{$state}_a_c$code = v(out_a)

@@ -62,8 +62,9 @@ foreach case 1 2 3 4 5 6
 
   * Source stepping finds every state at 27 C, but at slow_cold it fails, and so do gmin
   * stepping and a plain op of ten minutes. There the state is solved at 27 C and then once
-  * more at the corner's temperature, starting from the first solution.
-  optran 0 0 1 1e-11 1e-9 0
+  * more at the corner's temperature, starting from the first solution. The transient
+  * fallback is off, so a state that still fails stops the run.
+  optran 0 0 1 0 0 0
   if $&span = 0
     op
     let reading_{$state}_{$victim}_c512 = v(out_$victim)
