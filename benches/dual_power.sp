@@ -12,6 +12,12 @@ set num_threads=1
 let supply = @vsupply[dc]
 set level = "$&supply"
 let span = $temp - 27
+let homotopy = 0
+if $temp < 0
+  if supply < 1.1
+    let homotopy = 1
+  end
+end
 
 * Both channels at code 512
 alter vcode_a9 dc = 0
@@ -28,8 +34,8 @@ set powerdown = "$&idle"
 destroy all
 
 * Enabled states: both, a alone, b alone. The circuit is static there, so the operating point
-* gives the average power. Each state is solved at 27 C and then at the corner's temperature,
-* because source stepping fails at slow_cold. The transient fallback is off, so a state that
+* gives the average power. At slow_cold source stepping fails, so each state is solved at
+* 27 C and then at -40 C, as in dual_static. The transient fallback is off, so a state that
 * still fails stops the run.
 save i(vsupply)
 foreach case 1 2 3
@@ -48,7 +54,7 @@ foreach case 1 2 3
     alter venable_b dc = 0
   end
   optran 0 0 1 0 0 0
-  if $&span = 0
+  if homotopy = 0
     op
     let power = -i(vsupply)*$level*1e6
   else

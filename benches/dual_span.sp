@@ -13,6 +13,12 @@ save v(out_a) v(out_b) v(ref)
 let supply = @vsupply[dc]
 set level = "$&supply"
 let span = $temp - 27
+let homotopy = 0
+if $temp < 0
+  if supply < 1.1
+    let homotopy = 1
+  end
+end
 
 * States: both enabled, a alone, b alone
 foreach case 1 2 3
@@ -43,12 +49,12 @@ foreach case 1 2 3
       alter vcode_b$bit dc = $source
     end
 
-    * Source stepping finds every state at 27 C, but at slow_cold it fails and the transient
-    * that follows lands on a false state (OUT near 0 V). There the state is solved at 27 C and
-    * then once more at the corner's temperature, starting from the first solution. The
-    * transient fallback is off, so a state that still fails stops the run.
+    * Source stepping finds every state at the corner's own temperature but in the cold at
+    * 1.08 V, where it fails and the transient that follows lands on a false state (OUT near
+    * 0 V). There the state is solved at 27 C and then once more at -40 C, starting from the
+    * first solution. The transient fallback is off, so a state that still fails stops the run.
     optran 0 0 1 0 0 0
-    if $&span = 0
+    if homotopy = 0
       op
       let reading_{$state}_a_c$code = v(out_a)
       let reading_{$state}_b_c$code = v(out_b)

@@ -13,6 +13,12 @@ save v(out_a) v(out_b)
 let supply = @vsupply[dc]
 set level = "$&supply"
 let span = $temp - 27
+let homotopy = 0
+if $temp < 0
+  if supply < 1.1
+    let homotopy = 1
+  end
+end
 
 * States: a 512 with b at 0 and 1023, b 512 with a at 0 and 1023, a alone, b alone
 foreach case 1 2 3 4 5 6
@@ -60,12 +66,13 @@ foreach case 1 2 3 4 5 6
     alter vcode_{$other}$bit dc = $source
   end
 
-  * Source stepping finds every state at 27 C, but at slow_cold it fails, and so do gmin
-  * stepping and a plain op of ten minutes. There the state is solved at 27 C and then once
-  * more at the corner's temperature, starting from the first solution. The transient
-  * fallback is off, so a state that still fails stops the run.
+  * Source stepping finds every state at the corner's own temperature but at slow_cold, where
+  * it fails, as do gmin stepping and a plain op of ten minutes. There the state is solved at
+  * 27 C and then once more at -40 C, starting from the first solution. The 27 C start fails
+  * in turn for some states at fast (1.32 V), so only a cold corner at 1.08 V takes it. The
+  * transient fallback is off, so a state that still fails stops the run.
   optran 0 0 1 0 0 0
-  if $&span = 0
+  if homotopy = 0
     op
     let reading_{$state}_{$victim}_c512 = v(out_$victim)
   else
