@@ -31,4 +31,6 @@ Each state still costs about 8 s, five to six times the 12 s a run that `dual_st
 | `dual_static`, slow_cold | 74 |
 | `dual_static`, slow, every state from 27 C | 72 |
 
+Under mismatch source stepping is a lottery. `signoff sim signoff/dual.toml dual_static --corner typical --schematic --samples 3` lost sample 2, where the first state (a 512, b 0) failed, while samples 1 and 3 gave all six readings. With `option itl2=100` sample 2 converged, but sample 1 failed in the same state, and the run cost 40 % more. The state with the other channel at code 0 is the one that fails, here and at fast. So `dual_static` cannot yet run its 30 samples, and the fix is the circuit's: every state has to converge from zero as the single channel's do since its bias was changed.
+
 `.noise` and `.ac` start from an operating point of their own, which no continuation can reach. `dual_noise` and `dual_buffer_loop` therefore use source stepping at the corner's temperature and stop where it fails, which they do at slow_cold. The single channel had the same failure at slow_cold, caused by a false state of the bias block on the gmin path (see dc-convergence-slow-cold.md), and the dual's bias, with its four outputs and the shared enable, is where we would look first.
