@@ -49,10 +49,10 @@ foreach case 1 2 3
       alter vcode_b$bit dc = $source
     end
 
-    * Source stepping finds every state at the corner's own temperature but in the cold at
-    * 1.08 V, where it fails and the transient that follows lands on a false state (OUT near
-    * 0 V). There the state is solved at 27 C and then once more at -40 C, starting from the
-    * first solution. The transient fallback is off, so a state that still fails stops the run.
+    * Source stepping fails at slow_cold, and the transient that follows lands on a false
+    * state (OUT near 0 V). So in the cold at 1.08 V, which here includes fast, each state is
+    * solved at 27 C and then once more at -40 C, starting from the first solution. The
+    * transient fallback is off, so a state that still fails stops the run.
     optran 0 0 1 0 0 0
     if homotopy = 0
       op
