@@ -9,9 +9,16 @@ vlogic vdd_logic 0 dc {vdd}
 
 .control
 set num_threads=1
+save v(out_a) v(out_b) v(ref)
 let supply = @vsupply[dc]
 set level = "$&supply"
-set gmin_stepping = 0
+let span = $temp - 27
+let homotopy = 0
+if $temp < 0
+  if supply < 1.1
+    let homotopy = 1
+  end
+end
 
 * States: both enabled, a alone, b alone
 foreach case 1 2 3
@@ -41,14 +48,24 @@ foreach case 1 2 3
       alter vcode_a$bit dc = $source
       alter vcode_b$bit dc = $source
     end
-    optran 0 0 1 1e-11 1e-9 0
-    op
-    let value_a = v(out_a)
-    let value_b = v(out_b)
-    let value_ref = v(ref)
-    echo "reading $state a $code $&value_a"
-    echo "reading $state b $code $&value_b"
-    echo "reading $state ref $code $&value_ref"
+
+    * Source stepping fails at slow_cold, and the transient that follows lands on a false
+    * state (OUT near 0 V). So in the cold at 1.08 V, which here includes fast, each state is
+    * solved at 27 C and then once more at -40 C, starting from the first solution. The
+    * transient fallback is off, so a state that still fails stops the run.
+    optran 0 0 1 0 0 0
+    if homotopy = 0
+      op
+      let reading_{$state}_a_c$code = v(out_a)
+      let reading_{$state}_b_c$code = v(out_b)
+      let reading_{$state}_ref_c$code = v(ref)
+    else
+      dc temp 27 $temp $&span
+      let reading_{$state}_a_c$code = v(out_a)[1]
+      let reading_{$state}_b_c$code = v(out_b)[1]
+      let reading_{$state}_ref_c$code = v(ref)[1]
+    end
+    print reading_{$state}_a_c$code reading_{$state}_b_c$code reading_{$state}_ref_c$code
     destroy all
   end
 end
