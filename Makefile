@@ -44,6 +44,7 @@ pending:
 generated:
 	$(PYTHON) benches/codes.py > benches/function_codes.spice
 	$(PYTHON) benches/cut.py > benches/loop_cut.spice
+	$(PYTHON) benches/cut.py dual > benches/dual_loop_cut.spice
 
 # The decoder's routed netlist and its SPICE, both committed; the flow takes about 2 CPU-minutes
 decoder:

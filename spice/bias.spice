@@ -66,6 +66,14 @@ XMC cascode cascode_gate mirror vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72
 XMO mirror nmos_gate vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ unit, 1:1 with XMN1
 .ends bias_output
 
+* One output that steers its 5 uA to VDD while off, so its cascode never collapses
+.subckt bias_output_steered ibias on on_n nmos_gate cascode_gate vdd vss
+XMSW ibias on cascode vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as bias_output's switch
+XMSTEER vdd on_n cascode vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the cascode near its running voltage
+XMC cascode cascode_gate mirror vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ unit, same density as the XMC2 cascodes
+XMO mirror nmos_gate vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ unit, 1:1 with XMN1
+.ends bias_output_steered
+
 * Single channel: opamps A and B
 .subckt bias ibias_a ibias_b en vdd vss
 xcore nmos_gate cascode_gate en vdd vss bias_core
@@ -86,8 +94,12 @@ XMEITHERP either either_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.3
 XMEITHERN either either_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives both decoders, both opamps B and the core
 
 xcore nmos_gate cascode_gate either vdd vss bias_core
-xoutput_a_a ibias_a_a on_a nmos_gate cascode_gate vss bias_output
+XMONAP on_a_n on_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives one steering gate
+XMONAN on_a_n on_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives one steering gate
+XMONBP on_b_n on_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives one steering gate
+XMONBN on_b_n on_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives one steering gate
+xoutput_a_a ibias_a_a on_a on_a_n nmos_gate cascode_gate vdd vss bias_output_steered
 xoutput_b_a ibias_b_a either nmos_gate cascode_gate vss bias_output
-xoutput_a_b ibias_a_b on_b nmos_gate cascode_gate vss bias_output
+xoutput_a_b ibias_a_b on_b on_b_n nmos_gate cascode_gate vdd vss bias_output_steered
 xoutput_b_b ibias_b_b either nmos_gate cascode_gate vss bias_output
 .ends bias_dual

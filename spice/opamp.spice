@@ -33,6 +33,6 @@ XMinv_p disable en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.
 XMinv_n disable en vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small, drives two gates
 XMbias_off ibias en vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds every PMOS gate at vdd
 XMstage1_off stage1 disable vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ keeps XMdriver off
-XMout_off out disable vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ pulls 20 pF to vss well within 1 us
+XMout_off out disable vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ weak, takes about 1 us for 20 pF; a fast pull-down kicks VG, the legs and VCMF
 
 .ends opamp
