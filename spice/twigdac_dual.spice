@@ -23,7 +23,7 @@ xcore_a ref vg_a vp_a out_a vss
 + dump_a_u1 dump_a_u2 dump_a_u3 dump_a_u4 dump_a_u5 dump_a_u6 dump_a_u7 dump_a_b6 dump_a_b5 dump_a_b4 dump_a_b3 dump_a_b2 dump_a_b1 dump_a_b0
 + term_a core
 xa_a vp_a vg_a out_a ibias_a_a on_a vdd vss opamp
-xb_a vcmf vp_a vp_a ibias_b_a either vdd vss opamp
+xb_a vcmf_a vp_a vp_a ibias_b_a either vdd vss opamp
 
 * Channel b
 xdrivers_b code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 either
@@ -35,15 +35,41 @@ xcore_b ref vg_b vp_b out_b vss
 + dump_b_u1 dump_b_u2 dump_b_u3 dump_b_u4 dump_b_u5 dump_b_u6 dump_b_u7 dump_b_b6 dump_b_b5 dump_b_b4 dump_b_b3 dump_b_b2 dump_b_b1 dump_b_b0
 + term_b core
 xa_b vp_b vg_b out_b ibias_a_b on_b vdd vss opamp
-xb_b vcmf vp_b vp_b ibias_b_b either vdd vss opamp
+xb_b vcmf_b vp_b vp_b ibias_b_b either vdd vss opamp
 
 * Shared bias, divider and filter
 xbias ibias_a_a ibias_b_a ibias_a_b ibias_b_b either on_a on_b vdd vss bias_dual
 xcmdiv ref vcmf vss cmdiv
-xc_vcmf_1 vcmf vss cap_cmim w=72u l=72u m=1 $ 7.8 pF, with the divider's 10 pF keeps one channel's VP steps off the other
-xc_vcmf_2 vcmf vss cap_cmim w=72u l=72u m=1 $ 7.8 pF
-xc_vcmf_3 vcmf vss cap_cmim w=72u l=72u m=1 $ 7.8 pF
-xc_vcmf_4 vcmf vss cap_cmim w=72u l=72u m=1 $ 7.8 pF
+xc_vcmf_1 vcmf vss cap_cmim w=72u l=72u m=4 $ 31 pF
+xc_vcmf_2 vcmf vss cap_cmim w=72u l=72u m=4 $ 31 pF
+xc_vcmf_3 vcmf vss cap_cmim w=72u l=72u m=4 $ 31 pF
+xc_vcmf_4 vcmf vss cap_cmim w=72u l=72u m=4 $ 31 pF
+
+* VCMF of channel a
+xr_vcmf_a_1 vcmf vcmf_a_1 vss rppd w=2u l=6.59u b=0 m=1 $ 886 Ohm, the divider's unit; nine give opamp B the single channel's 8 kOhm source
+xr_vcmf_a_2 vcmf_a_1 vcmf_a_2 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_a_3 vcmf_a_2 vcmf_a_3 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_a_4 vcmf_a_3 vcmf_a_4 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_a_5 vcmf_a_4 vcmf_a_5 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_a_6 vcmf_a_5 vcmf_a_6 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_a_7 vcmf_a_6 vcmf_a_7 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_a_8 vcmf_a_7 vcmf_a_8 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_a_9 vcmf_a_8 vcmf_a vss rppd w=2u l=6.59u b=0 m=1
+xc_vcmf_a_1 vcmf_a vss cap_cmim w=57.7u l=57.7u m=1 $ 5 pF, with its twin the single channel's 10 pF
+xc_vcmf_a_2 vcmf_a vss cap_cmim w=57.7u l=57.7u m=1 $ 5 pF
+
+* VCMF of channel b
+xr_vcmf_b_1 vcmf vcmf_b_1 vss rppd w=2u l=6.59u b=0 m=1 $ 886 Ohm, the divider's unit; nine give opamp B the single channel's 8 kOhm source
+xr_vcmf_b_2 vcmf_b_1 vcmf_b_2 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_b_3 vcmf_b_2 vcmf_b_3 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_b_4 vcmf_b_3 vcmf_b_4 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_b_5 vcmf_b_4 vcmf_b_5 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_b_6 vcmf_b_5 vcmf_b_6 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_b_7 vcmf_b_6 vcmf_b_7 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_b_8 vcmf_b_7 vcmf_b_8 vss rppd w=2u l=6.59u b=0 m=1
+xr_vcmf_b_9 vcmf_b_8 vcmf_b vss rppd w=2u l=6.59u b=0 m=1
+xc_vcmf_b_1 vcmf_b vss cap_cmim w=57.7u l=57.7u m=1 $ 5 pF, with its twin the single channel's 10 pF
+xc_vcmf_b_2 vcmf_b vss cap_cmim w=57.7u l=57.7u m=1 $ 5 pF
 
 * Estimated wire loads
 xwire_vg_a vg_a vss cparasitic c=40f
@@ -53,6 +79,8 @@ xwire_vg_b vg_b vss cparasitic c=40f
 xwire_vp_b vp_b vss cparasitic c=60f
 xwire_out_b out_b vss cparasitic c=30f
 xwire_ref ref vss cparasitic c=120f
-xwire_vcmf vcmf vss cparasitic c=80f
+xwire_vcmf vcmf vss cparasitic c=40f
+xwire_vcmf_a vcmf_a vss cparasitic c=20f
+xwire_vcmf_b vcmf_b vss cparasitic c=20f
 
 .ends twigdac_dual
