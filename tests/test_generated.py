@@ -34,7 +34,7 @@ def test_dual_loop_cut_moves_only_the_two_buffer_outputs():
     cut = generated("cut.py", "dual").split(".subckt twigdac_dual_cut ")[1].split(".ends")[0].split("\n")[1:]
     changed = [(old, new) for old, new in zip(top, cut) if old != new]
     assert len(top) == len(cut)
-    assert [new.split()[:4] for _, new in changed] == [["xb_a", "vcmf", "vp_a", "vp_a_drive"], ["xb_b", "vcmf", "vp_b", "vp_b_drive"]]
+    assert [new.split()[:4] for _, new in changed] == [["xb_a", "vcmf_a", "vp_a", "vp_a_drive"], ["xb_b", "vcmf_b", "vp_b", "vp_b_drive"]]
 
 
 def test_sequence_holds_every_carry():
