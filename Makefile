@@ -3,7 +3,6 @@
 PYTHON ?= python3
 # The kit's PCells need the klayout module, which $(PYTHON_EXE) carries
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := dac_function dac_static dac_span dac_noise dac_settling dac_carry main_loop buffer_loop bias_startup dac_power dac_powerdown dac_psrr
 DUAL_BENCHES := dual_function dual_static dual_span dual_noise dual_settling dual_buffer_loop dual_startup dual_power
 
@@ -31,12 +30,20 @@ dual: layout
 layout:
 	$(LAYOUT_PYTHON) layout/core.py
 
-# At most four runs at once. With eight ngspice runs side by side each took about 40 % more
-# CPU than alone (dac_static, 79 against 56 CPU-s a sample), so the total grew more than the wall time fell.
+# The drawn core first, then the single channel and the dual side by side, each with at most
+# four runs at once on 8 cores and one each on 2. With eight ngspice runs side by side each took
+# about 40 % more CPU than alone (dac_static, 79 against 56 CPU-s a sample). The dual's log is
+# printed when both have ended.
 SIGNOFF_JOBS ?= $(shell jobs=$$(nproc); [ $$jobs -gt 4 ] && jobs=4; echo $$jobs)
+DUAL_JOBS ?= $(shell jobs=$$(( $$(nproc) / 2 )); [ $$jobs -gt 4 ] && jobs=4; [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 
 signoff: layout pending
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
+	@echo "== signoff run signoff/core.toml"; signoff run signoff/core.toml -j $(SIGNOFF_JOBS)
+	@mkdir -p build; status=0; \
+	signoff run signoff/dual.toml -j $(DUAL_JOBS) > build/signoff_dual.log 2>&1 & dual=$$!; \
+	echo "== signoff run signoff/twigdac.toml"; signoff run signoff/twigdac.toml -j $(SIGNOFF_JOBS) || status=1; \
+	wait $$dual || status=1; \
+	echo "== signoff run signoff/dual.toml"; cat build/signoff_dual.log; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
