@@ -40,10 +40,14 @@ xb_b vcmf vp_b vp_b ibias_b_b either vdd vss opamp
 * Shared bias, divider and filter
 xbias ibias_a_a ibias_b_a ibias_a_b ibias_b_b either en_a en_b vdd vss bias_dual
 xcmdiv ref vcmf vss cmdiv
-xc_vcmf_1 vcmf vss cap_cmim w=72u l=72u m=1 $ 7.8 pF, with the divider's 10 pF keeps one channel's VP steps off the other
-xc_vcmf_2 vcmf vss cap_cmim w=72u l=72u m=1 $ 7.8 pF
-xc_vcmf_3 vcmf vss cap_cmim w=72u l=72u m=1 $ 7.8 pF
-xc_vcmf_4 vcmf vss cap_cmim w=72u l=72u m=1 $ 7.8 pF
+* Filter capacitor, 125 pF beside the divider's 10 pF. It is sized from dual_settling, where a
+* full-scale step of one channel reaches the other through B's input pair and VCMF: 1.7 LSB with
+* 41 pF in all, 0.56 LSB with 135 pF at typical. The corner from REF stays above 100 kHz
+* (about 118 kHz at slow). The PCell stops at 8 pF, hence four devices of four units each.
+xc_vcmf_1 vcmf vss cap_cmim w=72u l=72u m=4 $ 31 pF
+xc_vcmf_2 vcmf vss cap_cmim w=72u l=72u m=4 $ 31 pF
+xc_vcmf_3 vcmf vss cap_cmim w=72u l=72u m=4 $ 31 pF
+xc_vcmf_4 vcmf vss cap_cmim w=72u l=72u m=4 $ 31 pF
 
 * Estimated wire loads
 xwire_vg_a vg_a vss cparasitic c=40f
