@@ -1,6 +1,6 @@
 # VCMF filter capacitor of the dual and the DAC-to-DAC crosstalk
 
-Both opamps B take VCMF from the one divider, so a full-scale step of one channel reaches the other at code 512 in two ways. The dump-current step of the stepping channel kicks its VP, and B's input pair couples that kick onto VCMF. The second path is REF. On the 1023 to 0 step every leg lands on VG while opamp A is still slewing, VG rises for about 150 ns, the ladder draws about 3 uA less, and REF rises by about 3 mV through the 1 kOhm source. With VCMF held by its filter, the victim's output at code 512 moves by about -0.6 times REFN, so -1.8 mV (-2.7 LSB).
+Both opamps B take VCMF from the one divider, so a full-scale step of one channel reaches the other at code 512 in two ways. The dump-current step of the stepping channel kicks its VP, and B's input pair couples that kick onto VCMF. The second path is REF. On the 1023 to 0 step of channel a at typical, REF rose by 3.1 mV for about 150 ns (0.4 mV on the 0 to 1023 step), so the ladders drew about 3 uA less. On that step every leg lands on VG while opamp A is still slewing, and we take the dip to come from VG's excursion then. VG was not saved in that run. With VCMF held by its filter, the victim's output at code 512 moves by about -0.6 times REFN, so -1.8 mV (-2.7 LSB).
 
 The filter capacitor acts on the first path only. We ran `dual_settling` with the four `xc_vcmf` devices at one unit each (41 pF on VCMF with the divider's 10 pF) and at four units each (135 pF). The 41 pF runs are `signoff sim signoff/dual.toml dual_settling --schematic --samples 0`, and the 135 pF runs are that bench's `run.sp` with `m=4`, run again with ngspice and measured by `measure.dual_transient settling`. The LSB is the dual's nominal 0.67175 mV.
 
