@@ -1,4 +1,4 @@
-* dual_settling: both channels woken, then full-scale steps of each channel in turn, the other at code 512
+* dual_settling: full-scale steps of each channel in turn, the other at code 512
 .include ../spice/twigdac_dual.spice
 .include dual_fixture.spice
 .include dual_settling_codes.spice
@@ -13,7 +13,7 @@ vlogic vdd_logic 0 dc {vdd}
 .control
 set num_threads=1
 save v(out_a) v(out_b)
-tran 1n 13u 0 20n
+tran 1n 10u 0 20n
 wrdata settling.txt v(out_a) v(out_b)
 .endc
 .end

@@ -15,8 +15,8 @@ TAU = 50e-9
 STEP = 2e-9
 
 # The sequence of benches/dual_settling.sp
-EDGES = {"a": (3.5e-6, 5.5e-6, 7.5e-6), "b": (9e-6, 11e-6, 13e-6)}
-END = 13e-6
+EDGES = {"a": (0.5e-6, 2.5e-6, 4.5e-6), "b": (6e-6, 8e-6, 10e-6)}
+END = 10e-6
 
 
 def level(code):
@@ -149,7 +149,7 @@ def test_a_missing_channel_fails(tmp_path):
 def test_a_short_wave_fails(tmp_path):
     folder = settling_folder(tmp_path)
     time, outputs = settling_waves({"a": 100e-9, "b": 100e-9}, {})
-    kept = time < 12e-6
+    kept = time < 9e-6
     write_wave(folder / "settling.txt", time[kept], outputs["a"][kept], outputs["b"][kept])
     with pytest.raises(MeasureError):
         measured("settling_times", folder)
