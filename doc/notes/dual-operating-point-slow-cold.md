@@ -10,4 +10,8 @@ What was tried on that run's `run.sp` (`build/scratch/opsc_*`):
 | `optran 0 0 1 1e-11 1e-9 0` (source stepping, then a 1 ns transient, as in `dual_span`) | source stepping failed, and the 1 ns transient left OUT_A and OUT_B near 24 mV |
 | `optran 0 0 0 10n 4u 2u` (a transient with ramped supplies as the operating point) | 'finished successfully', but OUT_A started at 0.123 V (code 0) and OUT_B at 0.484 V (code 512) and were still moving 0.5 us later |
 
-The shared bias and its four opamps alone solve at slow_cold with one or both ENs high (the powered cases of `dual_startup`), so the false state lies elsewhere, in the cores, drivers or the standby logic. The single channel had the same failure, caused by a weak branch of the bias core (doc/notes/dc-convergence-slow-cold.md), and it now solves by plain gmin stepping. The next step is to solve the dual at slow_cold with one block at a time replaced by an ideal one, as was done there. A transient bench can't start from one of the fallbacks above, because a victim that is still settling would count as crosstalk.
+With EN_A high and EN_B low the whole dual fails in the same way. With both ENs low it solves by dynamic gmin stepping in 14 CPU seconds. The shared bias and its four opamps alone solve at slow_cold with one or both ENs high (the powered cases of `dual_startup`), so the false state lies elsewhere, in the cores, drivers or the standby logic. The single channel once failed in the same way, because of a weak branch of the bias core (doc/notes/dc-convergence-slow-cold.md), and it now solves by plain gmin stepping. The next step is to solve the dual at slow_cold with one block at a time replaced by an ideal one, as was done there. A transient bench can't start from one of the fallbacks above, because a victim that is still settling would count as crosstalk.
+
+## What the benches do meanwhile
+
+`dual_function` now solves its operating point with both channels off, raises both ENs at 0.1 us and starts its sequence 3 us later. This costs 3 us of transient at every corner, and it also shows every corner waking from power-down. `dual_settling` was tried the same way and still had no figure at slow_cold, because VCMF follows REF slowly after a wake (doc/notes/dual-vcmf-filter.md): OUT_B at code 512 was still 28 mV high when the first step came, 3.4 us after EN. A lead long enough for it would cost about 5 us of transient at every corner, so `dual_settling` starts from the operating point and gives no figure at slow_cold until the dual solves there.

@@ -14,3 +14,7 @@ The filter capacitor acts on the first path only. We ran `dual_settling` with th
 Each figure is the worse victim. At 135 pF the rising step, where the VP kick dominates, is near the 0.5 LSB target, and the impulse meets its 0.5 nV s row with about 20 % margin at both corners, which 41 pF misses. The divider's corner from REF is 1.52 MHz at slow with its own 10.5 pF (`cmdiv_ac`), so about 118 kHz with 135 pF, above the 100 kHz floor. The devices are therefore four units each.
 
 The peak row (1 LSB) is still missed on the falling step, by the REF path. A larger capacitor cannot fix it, because the capacitor only stops VCMF from following REF, and the corner rules out much more. The fix has to shorten or shrink VG's excursion on that step (opamp A, or the order in which the legs move) or lower the coupling through REF.
+
+## Cost at wake-up from power-down
+
+With both ENs low the ladders draw nothing, so REFN rises to 0.877 V and VCMF to 0.259 V. When either channel wakes, REFN falls to 0.821 V at once, but VCMF follows only with the filter's time constant, about 1.1 us with 135 pF (0.33 us with 41 pF). Each OUT starts about 70 mV high at code 512, because VCMF reaches OUT with a gain of about 4.2. In the slow_cold run of `dual_settling` started from power-down, OUT_B at code 512 was 78 mV high 2.4 us after EN rose, 14 mV high at 4.4 us, 6.4 mV at 5.4 us and 1.5 mV at 7.3 us. Waking from full power-down therefore takes about 7 us to 0.5 LSB with 135 pF, against about 2 us with 41 pF. No row covers this wake-up, and waking one channel while the other runs is not affected, because REF sees the same load in standby.
