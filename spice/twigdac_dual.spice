@@ -40,10 +40,11 @@ xb_b vcmf vp_b vp_b ibias_b_b either vdd vss opamp
 * Shared bias, divider and filter
 xbias ibias_a_a ibias_b_a ibias_a_b ibias_b_b either en_a en_b vdd vss bias_dual
 xcmdiv ref vcmf vss cmdiv
-* Filter capacitor, 125 pF beside the divider's 10 pF. It is sized from dual_settling, where a
-* full-scale step of one channel reaches the other through B's input pair and VCMF: 1.7 LSB with
-* 41 pF in all, 0.56 LSB with 135 pF at typical. The corner from REF stays above 100 kHz
-* (about 118 kHz at slow). The PCell stops at 8 pF, hence four devices of four units each.
+* Filter capacitor, 125 pF beside the divider's 10 pF, sized from dual_settling. A full-scale step
+* of one channel reaches the other through B's input pair and VCMF: at typical 1.7 LSB (rising
+* step) and 0.59 nV s with 41 pF in all, 0.56 LSB and 0.40 nV s with 135 pF. The corner from REF
+* stays above 100 kHz (about 118 kHz at slow), but a wake from power-down takes about 7 us
+* (doc/notes/dual-vcmf-filter.md). The PCell stops at 8 pF, hence four units a device.
 xc_vcmf_1 vcmf vss cap_cmim w=72u l=72u m=4 $ 31 pF
 xc_vcmf_2 vcmf vss cap_cmim w=72u l=72u m=4 $ 31 pF
 xc_vcmf_3 vcmf vss cap_cmim w=72u l=72u m=4 $ 31 pF
