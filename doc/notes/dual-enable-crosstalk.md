@@ -1,11 +1,12 @@
 # Enable crosstalk of the dual misses its row
 
-`dual_function` toggles each channel's EN while the other channel holds code 512. The victim moved by up to 4.2 LSB at typical with 41 pF on VCMF, and by 2.7 LSB at fast with 135 pF, against the project's 1 LSB row. The falling EN is the worse edge at every corner run.
+`dual_function` toggles each channel's EN while the other channel holds code 512. The victim moved by up to 4.2 LSB at typical with 41 pF on VCMF, and by 2.4 LSB at typical and 2.7 LSB at fast with 135 pF, against the project's 1 LSB row. The falling EN is the worse edge at every corner run.
 
 | Corner | VCMF | EN falls (LSB) | EN rises (LSB) | Largest impulse (nV s) |
 |---|---|---|---|---|
 | typical | 41 pF | 4.22 | 1.69 | 0.52 |
-| slow | 41 pF | 3.69 | | 0.68 |
+| slow | 41 pF | 3.69 | 2.01 | 0.68 |
+| typical | 135 pF | 2.41 | 1.71 | 0.28 |
 | fast | 135 pF | 2.69 | 1.57 | 0.27 |
 
 To find the paths, the bench's `run.sp` at typical (41 pF) was run again with both channels at code 512, EN_B falling at 0.5 us and rising at 3 us, saving the shared nodes (`build/scratch/endiag`, 149 CPU seconds).
