@@ -1,4 +1,6 @@
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -292,3 +294,48 @@ def test_a_failed_measure_fails(tmp_path):
         log.write("meas tran out_a_alone_c0 failed!\n")
     with pytest.raises(MeasureError):
         measured("function", folder)
+
+
+# The benches' pin sources
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def generated(kind):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "dual_sequences.py"), kind], check=True, capture_output=True, text=True).stdout
+
+
+@pytest.mark.parametrize("kind", ["function", "settling"])
+def test_the_sequence_includes_are_current(kind):
+    assert (ROOT / "benches" / f"dual_{kind}_codes.spice").read_text() == generated(kind)
+
+
+def held(schedule, time):
+    """Codes of a and b and both ENs in force at time (us)."""
+    state = [None] * 4
+    for start, *values in schedule:
+        if start > time:
+            break
+        state = [value if value is not None else old for value, old in zip(values, state)]
+    return state
+
+
+def test_every_sample_reads_the_code_and_state_it_names():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dual_sequences as sequences
+
+    schedule = sequences.woken(sequences.FUNCTION)
+    for channel, state, code, end in sequences.SAMPLES:
+        time = end + sequences.LEAD - 0.02
+        code_a, code_b, enable_a, enable_b = held(schedule, time)
+        assert (code_a if channel == "a" else code_b) == code
+        assert (enable_a, enable_b) == ((1, 1) if state == "both" else (1, 0) if channel == "a" else (0, 1))
+        assert held(schedule, time - 1.9) == held(schedule, time)
+
+    # Each EN change finds the other channel at code 512, held from before
+    for channel, direction, start, end in sequences.ENABLES:
+        before = held(schedule, start + sequences.LEAD - 0.5)
+        after = held(schedule, end + sequences.LEAD - 0.01)
+        victim = 1 if channel == "a" else 0
+        assert before[victim] == after[victim] == 512
+        assert after[2 if channel == "a" else 3] == (1 if direction == "rise" else 0)
