@@ -28,25 +28,26 @@ FUNCTION = [
     (14, 0, None, None, None),
     (16, 512, None, None, None),
     (18, None, None, None, 1),
-    (21, None, None, 0, None),
-    (23, None, 511, None, None),
-    (25, None, 1023, None, None),
-    (27, None, 0, None, None),
-    (29, None, 512, None, None),
-    (31, None, None, 1, None),
+    (22, None, None, 0, None),
+    (24, None, 511, None, None),
+    (26, None, 1023, None, None),
+    (28, None, 0, None, None),
+    (30, None, 512, None, None),
+    (32, None, None, 1, None),
 ]
-FUNCTION_END = 34
+FUNCTION_END = 36
 
 # Code samples: (channel, state, code, end of the code's hold in us)
 SAMPLES = [
     ("a", "both", 0, 2), ("a", "both", 1023, 4), ("a", "both", 511, 6), ("a", "both", 512, 8),
     ("b", "both", 1023, 2), ("b", "both", 0, 4), ("b", "both", 511, 6), ("b", "both", 512, 8),
     ("a", "alone", 512, 10), ("a", "alone", 511, 12), ("a", "alone", 1023, 14), ("a", "alone", 0, 16),
-    ("b", "alone", 512, 23), ("b", "alone", 511, 25), ("b", "alone", 1023, 27), ("b", "alone", 0, 29),
+    ("b", "alone", 512, 24), ("b", "alone", 511, 26), ("b", "alone", 1023, 28), ("b", "alone", 0, 30),
 ]
 
-# Enable events: (channel whose EN changes, direction, start, end of the victim's window in us)
-ENABLES = [("b", "fall", 8, 10), ("b", "rise", 18, 21), ("a", "fall", 21, 23), ("a", "rise", 31, 34)]
+# Enable events: (channel whose EN changes, direction, start, end of the victim's window in us).
+# A waking channel's legs return about 2.1 us after its EN at slow_cold, hence 4 us windows.
+ENABLES = [("b", "fall", 8, 10), ("b", "rise", 18, 22), ("a", "fall", 22, 24), ("a", "rise", 32, 36)]
 
 # Full-scale steps, each channel in turn, the other at code 512
 SETTLING = [

@@ -190,10 +190,10 @@ SAMPLES = [
     ("a", "both", 0, 2), ("a", "both", 1023, 4), ("a", "both", 511, 6), ("a", "both", 512, 8),
     ("b", "both", 1023, 2), ("b", "both", 0, 4), ("b", "both", 511, 6), ("b", "both", 512, 8),
     ("a", "alone", 512, 10), ("a", "alone", 511, 12), ("a", "alone", 1023, 14), ("a", "alone", 0, 16),
-    ("b", "alone", 512, 23), ("b", "alone", 511, 25), ("b", "alone", 1023, 27), ("b", "alone", 0, 29),
+    ("b", "alone", 512, 24), ("b", "alone", 511, 26), ("b", "alone", 1023, 28), ("b", "alone", 0, 30),
 ]
-ENABLES = {("b", "fall"): (8e-6, 10e-6), ("b", "rise"): (18e-6, 21e-6), ("a", "fall"): (21e-6, 23e-6), ("a", "rise"): (31e-6, 34e-6)}
-FUNCTION_END = 34e-6
+ENABLES = {("b", "fall"): (8e-6, 10e-6), ("b", "rise"): (18e-6, 22e-6), ("a", "fall"): (22e-6, 24e-6), ("a", "rise"): (32e-6, 36e-6)}
+FUNCTION_END = 36e-6
 PARK_DELAY = 1.1e-6
 VG_DELAY = 0.4e-6
 

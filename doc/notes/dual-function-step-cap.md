@@ -2,4 +2,6 @@
 
 With a maximum step of 50 ns, the `dual_function` transient stopped at typical with 'timestep too small; trouble with node "da9"' at 19.33 us, about 1.33 us after EN_B rose. That is where channel b's wake timer lets its code go, so ten or2 cells, the drivers and every leg of channel b switch at once with no breakpoint of a source nearby, after a quiet stretch in which the simulator had grown its step to the cap. The da9 pin itself is quiet there. The run had used 346 CPU seconds when it stopped (`signoff sim signoff/dual.toml dual_function --corner typical --schematic --samples 0`).
 
-Fix: the bench keeps the single channel's 20 ns cap, with which the whole 34 us sequence runs at typical in 572 CPU seconds and gives a smallest step of 0.970 LSB. A 50 ns cap would have saved at most the quiet stretches (about a fifth of the time points), because most of the points are spent at the code and enable edges.
+The single channel's 20 ns cap got through the sequence at typical, slow and fast (572, 411 and 641 CPU seconds, smallest steps 0.970, 0.977 and 0.890 LSB). Once the bench woke both channels from power-down first (doc/notes/dual-operating-point-slow-cold.md), the same stall came back with 20 ns at the last wake, 1.33 us after EN_A rose at typical (35.33 us) and 2.1 us after it at slow_cold (36.12 us).
+
+Fix: the cap is 10 ns. The slow_cold sequence then ran to its end in 668 CPU seconds. A larger cap saves little anyway, because most of the time points are spent at the code and enable edges.
