@@ -11,10 +11,11 @@ SAMPLE_BEFORE_END = 20e-9
 
 # In dual_function both ENs rise at WAKE and the sequence starts LEAD later. Its operating point
 # is solved with both channels off because the whole dual finds none at slow_cold with either on
-# (doc/notes/dual-operating-point-slow-cold.md). dual_settling starts from the operating point,
-# because VCMF takes several microseconds to follow REF after a wake from power-down.
+# (doc/notes/dual-operating-point-slow-cold.md). After a wake from power-down VCMF follows REF
+# with the filter's 1.1 us, and with a 3 us lead the tail still took 0.6 LSB off the 511 to 512
+# step at slow_cold. dual_settling starts from the operating point for the same reason.
 WAKE = 0.1
-LEAD = 3
+LEAD = 8
 
 # (time in us, code of a, code of b, EN_A, EN_B); None keeps the value before
 FUNCTION = [
