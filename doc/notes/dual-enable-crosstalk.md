@@ -1,6 +1,6 @@
 # Enable crosstalk of the dual misses its row
 
-`dual_function` toggles each channel's EN while the other channel holds code 512. The victim moved by up to 4.2 LSB at typical with 41 pF on VCMF, and by 2.4 LSB at typical and 2.7 LSB at fast with 135 pF, against the project's 1 LSB row. The falling EN is the worse edge at every corner run.
+`dual_function` toggles each channel's EN while the other channel holds code 512. The victim moved by up to 4.2 LSB at typical with 41 pF on VCMF, and by 2.4 LSB at typical and 2.7 LSB at fast with 135 pF, against the project's 1 LSB row. The falling EN is the worse edge at every corner run. The runs up to fast started from the operating point with the 20 ns step cap, and the slow_cold run woke both channels from power-down with the 10 ns cap, as the bench now does.
 
 | Corner | VCMF | EN falls (LSB) | EN rises (LSB) | Largest impulse (nV s) |
 |---|---|---|---|---|
@@ -8,6 +8,7 @@
 | slow | 41 pF | 3.69 | 2.01 | 0.68 |
 | typical | 135 pF | 2.41 | 1.71 | 0.28 |
 | fast | 135 pF | 2.69 | 1.57 | 0.27 |
+| slow_cold | 135 pF | 2.14 | 1.57 | 0.25 |
 
 To find the paths, the bench's `run.sp` at typical (41 pF) was run again with both channels at code 512, EN_B falling at 0.5 us and rising at 3 us, saving the shared nodes (`build/scratch/endiag`, 149 CPU seconds).
 
@@ -20,3 +21,4 @@ The larger VCMF capacitor reduces only the VCMF share. The bias kick needs a fix
 | typical | 1.35 | 0.52 | 0.42 |
 | slow | 1.48 | 0.84 | 0.52 |
 | fast | 1.07 | 0.16 | 0.67 |
+| slow_cold | 2.14 | 0.66 | 0.27 |
