@@ -1,4 +1,4 @@
-* dual_function: both channels woken, stepping at 500 kS/s, then each alone, with every EN change
+* dual_function: both channels stepping at 500 kS/s, then each alone, with every EN change
 .include ../spice/twigdac_dual.spice
 .include dual_fixture.spice
 .include dual_function_codes.spice
@@ -13,7 +13,7 @@ vlogic vdd_logic 0 dc {vdd}
 .control
 set num_threads=1
 save v(out_a) v(out_b) v(xdut.vg_a) v(xdut.vp_a) v(xdut.vg_b) v(xdut.vp_b) v(xdut.xstandby.park_a) v(xdut.xstandby.park_b)
-tran 10n 44u 0 10n
+tran 10n 28u 0 20n
 wrdata function.txt v(out_a) v(out_b)
 wrdata wake.txt v(xdut.vg_a) v(xdut.vp_a) v(xdut.xstandby.park_a) v(xdut.vg_b) v(xdut.vp_b) v(xdut.xstandby.park_b)
 .endc

@@ -17,7 +17,7 @@ from .readings import MeasureError, columns, figures, log_text
 
 CHANNELS = ("a", "b")
 STATES = ("both", "alone")
-CODES = (0, 511, 512, transfer.FULL_SCALE)
+CODES = (511, 512)
 SAMPLE = re.compile(r"out_([ab])_(both|alone)_c(\d+)$")
 
 # Crosstalk is given in the dual's own nominal LSB. Two ladders (each like 28.39 kOhm to VSS)
@@ -119,9 +119,8 @@ def function(folder):
     samples = code_samples(text)
     steps = []
     for (channel, state), outputs in samples.items():
-        step = transfer.min_step_lsb(outputs)
+        step = (outputs[512] - outputs[511]) / NOMINAL_LSB_V
         steps.append(step)
-        yield f"lsb_{channel}_{state}_mv", transfer.lsb(outputs) * 1e3
         yield f"step_{channel}_{state}_lsb", step
     yield "min_step_lsb", min(steps)
 

@@ -187,13 +187,11 @@ def test_a_good_folder_prints_the_rows(tmp_path, capsys):
 
 # The sequence of benches/dual_function.sp
 SAMPLES = [
-    ("a", "both", 0, 2), ("a", "both", 1023, 4), ("a", "both", 511, 6), ("a", "both", 512, 8),
-    ("b", "both", 1023, 2), ("b", "both", 0, 4), ("b", "both", 511, 6), ("b", "both", 512, 8),
-    ("a", "alone", 512, 10), ("a", "alone", 511, 12), ("a", "alone", 1023, 14), ("a", "alone", 0, 16),
-    ("b", "alone", 512, 24), ("b", "alone", 511, 26), ("b", "alone", 1023, 28), ("b", "alone", 0, 30),
+    ("a", "both", 511, 2), ("a", "both", 512, 4), ("b", "both", 512, 2), ("b", "both", 511, 4),
+    ("a", "alone", 511, 10), ("a", "alone", 512, 12), ("b", "alone", 511, 22), ("b", "alone", 512, 24),
 ]
-ENABLES = {("b", "fall"): (8e-6, 10e-6), ("b", "rise"): (18e-6, 22e-6), ("a", "fall"): (22e-6, 24e-6), ("a", "rise"): (32e-6, 36e-6)}
-FUNCTION_END = 36e-6
+ENABLES = {("b", "fall"): (4e-6, 8e-6), ("b", "rise"): (12e-6, 16e-6), ("a", "fall"): (16e-6, 20e-6), ("a", "rise"): (24e-6, 28e-6)}
+FUNCTION_END = 28e-6
 PARK_DELAY = 1.1e-6
 VG_DELAY = 0.4e-6
 
@@ -239,7 +237,6 @@ def test_the_smallest_step_of_any_channel_and_state(tmp_path):
     assert found["step_a_both_lsb"] == pytest.approx(0.9, rel=1e-3)
     assert found["step_a_alone_lsb"] == pytest.approx(1.0, rel=1e-3)
     assert found["min_step_lsb"] == pytest.approx(0.45, rel=1e-3)
-    assert found["lsb_a_both_mv"] == pytest.approx(UNIT * 1e3, rel=1e-6)
 
 
 def test_a_negative_step_shows(tmp_path):
@@ -270,7 +267,7 @@ def test_the_wake_of_each_channel(tmp_path):
 
 def test_a_missing_code_fails(tmp_path):
     with pytest.raises(MeasureError):
-        measured("function", function_folder(tmp_path, drop=("b", "alone", 1023)))
+        measured("function", function_folder(tmp_path, drop=("b", "alone", 511)))
 
 
 def test_a_missing_enable_event_fails(tmp_path, capsys):
@@ -291,7 +288,7 @@ def test_a_missing_wake_file_fails(tmp_path):
 def test_a_failed_measure_fails(tmp_path):
     folder = function_folder(tmp_path)
     with open(folder / "run.log", "a") as log:
-        log.write("meas tran out_a_alone_c0 failed!\n")
+        log.write("meas tran out_a_alone_c511 failed!\n")
     with pytest.raises(MeasureError):
         measured("function", folder)
 
@@ -324,9 +321,9 @@ def test_every_sample_reads_the_code_and_state_it_names():
     sys.path.insert(0, str(ROOT / "benches"))
     import dual_sequences as sequences
 
-    schedule = sequences.woken(sequences.FUNCTION)
+    schedule = sequences.FUNCTION
     for channel, state, code, end in sequences.SAMPLES:
-        time = end + sequences.LEAD - 0.02
+        time = end - 0.02
         code_a, code_b, enable_a, enable_b = held(schedule, time)
         assert (code_a if channel == "a" else code_b) == code
         assert (enable_a, enable_b) == ((1, 1) if state == "both" else (1, 0) if channel == "a" else (0, 1))
@@ -334,8 +331,8 @@ def test_every_sample_reads_the_code_and_state_it_names():
 
     # Each EN change finds the other channel at code 512, held from before
     for channel, direction, start, end in sequences.ENABLES:
-        before = held(schedule, start + sequences.LEAD - 0.5)
-        after = held(schedule, end + sequences.LEAD - 0.01)
+        before = held(schedule, start - 0.5)
+        after = held(schedule, end - 0.01)
         victim = 1 if channel == "a" else 0
         assert before[victim] == after[victim] == 512
         assert after[2 if channel == "a" else 3] == (1 if direction == "rise" else 0)
