@@ -23,8 +23,8 @@ With I_U the LSB current of the ladder and a code bit of 1 steering its leg to V
 |---|---|---|
 | Unit resistor | 20.0 kOhm | rppd, w = 1 um, l = 77.575 um |
 | Ladder | 20 kOhm input resistance, 148 units | 7 unary legs of 8 units, R-2R of 4 and 8 units |
-| R_F | 24.0 kOhm | 1 unit in series with 5 in parallel |
-| R_INJ | 9.23 kOhm | 2 units in parallel with a string of 6 |
+| R_F | 24.4 kOhm | 1 unit in series with 4 in parallel and a string of 2 beside them |
+| R_INJ | 9.33 kOhm | 2 units in parallel with a string of 7 |
 | C_F | 1.0 pF | cap_cmim across R_F |
 | Divider | 39.0 kOhm, ratio 13/44 | 44 rppd units of 886 Ohm, 10 pF cap_cmim on the tap |
 | REF node | 0.848 V | 0.9 V through the bench's 1 kOhm, loaded by ladder and divider |
@@ -75,11 +75,11 @@ Every block's shortest benches, and the carry bench, were also run once outside 
 
 ## Layout
 
-The core is drawn by `layout/core.py` from the kit's PCells as a common-centroid array of 85 columns by four rows of vertical rppd units at 2 um pitch. Each 8-unit leg takes two column pairs mirrored about the centre column in both active rows, and each 4-unit series arm one pair, so every leg and arm has its centroid at the array's centre. The centre column (42) is a dummy, and VG, OUT and R_INJ's return cross the active rows over it, so no metal lies over an active body. R_F and R_INJ fill columns 38 to 46, half of each in either active row, in pairs mirrored through the centre, with four dummies among them. A full dummy row lies above and below, and a dummy column at each end, all tied to VSS. The 29 switches form one row along the bottom edge, each pair with its two charge dummies beside it, with a dummy switch at each end and substrate ties around them. VG and DUMP run as Metal4 buses over the switch row, tapped at the centre, where the `vg` and `dump` pins are. R_INJ returns to the VSS pin through wide metal of its own. C_F stands to the right of the switch row. The core measures 215.4 um by 414.1 um.
+The core is drawn by `layout/core.py` from the kit's PCells as a common-centroid array of 85 columns by four rows of vertical rppd units at 2 um pitch. Each 8-unit leg takes two column pairs mirrored about the centre column in both active rows, and each 4-unit series arm one pair, so every leg and arm has its centroid at the array's centre. The centre column (42) is a dummy, and VG, OUT and R_INJ's return cross the active rows over it, so no metal lies over an active body. R_F and R_INJ fill columns 38 to 46 of both active rows about the dummy centre column. Both centroids lie on the centre column, and R_F's is 6.2 um and R_INJ's 4.8 um off the centre row, the least that their odd unit counts allow. A full dummy row lies above and below, and a dummy column at each end, all tied to VSS. The 29 switches form one row along the bottom edge, each pair with its two charge dummies beside it, with a dummy switch at each end and substrate ties around them. VG and DUMP run as Metal4 buses over the switch row, tapped at the centre, where the `vg` and `dump` pins are. R_INJ returns to the VSS pin through wide metal of its own. C_F stands to the right of the switch row. The core measures 215.4 um by 412.5 um.
 
 ![The drawn core](doc/core_layout.png)
 
-The extraction is capacitance only, so the script computes the metal resistance of each leg's link, of the buses, of R_F, R_INJ and its return, of the OUT wire and of the R-2R arms from its own shapes and the kit's worst-case sheet and via resistance, and prints them (`python3 layout/core.py --report`). The core's configuration holds these figures with four goals. `tests/test_core_placement.py` draws the core and checks that no metal lies over an active body and that every group's unit centroid is at the array centre. R_F's series unit, 83 % of its value, still sits in one row, so R_F's centroid weighted by resistance is 35.7 um off centre.
+The extraction is capacitance only, so the script computes the metal resistance of each leg's link, of the buses, of R_F, R_INJ and its return, of the OUT wire and of the R-2R arms from its own shapes and the kit's worst-case sheet and via resistance, and prints them (`python3 layout/core.py --report`). The core's configuration holds these figures with four goals. `tests/test_core_placement.py` draws the core and checks that no metal lies over an active body, that every leg's and arm's unit centroid is at the array centre, and that R_F's and R_INJ's lie on the centre column and as close to the centre row as their odd counts allow. R_F's series unit, 82 % of its value, still sits in one row, so R_F's centroid weighted by resistance is 34.3 um off centre.
 
 ## Ports
 
@@ -133,7 +133,7 @@ The planted faults and what catches them:
 | Fault | Patch | Caught by |
 |---|---|---|
 | The divider's lower string drawn with 12 units instead of 13 | `tests/faults/cmdiv_short_string.patch` | row `output_low` (code 0 at 0.125 V at typical) |
-| One of the five parallel units of R_F left out of the drawn core | `tests/faults/rf_unit_left_out.patch` | row `output_high` (code 1023 at 0.931 V at typical); the model reads R_F as 25.0 kOhm |
+| One of the four parallel units of R_F left out of the drawn core | `tests/faults/rf_unit_left_out.patch` | row `output_high` (code 1023 at 0.949 V at slow in `signoff sim`) |
 | Leg u3's drain bar drawn 10 um too long, onto the switch pair of u5 | `tests/faults/u3_drain_bar_short.patch` | LVS of the core |
 | The thermometer decoded with > instead of >=, so every unary leg switches one step late | `tests/faults/logic_thermometer_late.patch` | row `logic_bench` |
 
