@@ -226,13 +226,26 @@ xhold_b0 code_b0 db0 park_b vdd vss sg13g2_or2_1
 
 * Wake timer: park falls about 1 us after EN rises and rises with EN at once; on, which enables
 * opamp A and its bias, rises with EN and falls about 1 us after it
+* The two delays have a ramp each, and each ramp sits at 0 V in the state where it decides its
+* output: the wake ramp while EN is high, the hold ramp while EN is low. Gmin stepping pulls every
+* node toward 0 V and frees the 820 kOhm ramps last, so a shared ramp parked the enabled channel
+* at code 1023 until about 1e-7 S, and the code's late jump broke every operating point.
 .subckt wake_timer en park on vdd vss
 xen_n en_n en vdd vss sg13g2_inv_1
 xen_drive en_drive en_n vdd vss sg13g2_inv_1
-xr_delay en_drive timer vss rhigh w=0.5u l=300u b=0 m=1 $ about 820 kOhm, with the capacitor 1.5 us
-xc_delay timer vss cap_cmim w=36u l=36u m=1 $ about 1.9 pF
-xready_n ready_n timer vdd vss sg13g2_inv_1
-xready ready ready_n vdd vss sg13g2_inv_1
-xpark park en ready vdd vss sg13g2_nand2_1
-xon on en ready vdd vss sg13g2_or2_1
+
+* Wake
+xr_wake en_n wake_ramp vss rhigh w=0.5u l=310u b=0 m=1 $ 3 % over the hold's: the falling ramp crosses the inverter's threshold sooner
+xc_wake wake_ramp vss cap_cmim w=36u l=36u m=1 $ about 1.9 pF
+xwake_edge wake_edge wake_ramp vdd vss sg13g2_inv_1
+xwake_edge_n wake_edge_n wake_edge vdd vss sg13g2_inv_1
+xawake awake wake_edge_n vdd vss sg13g2_inv_1
+xpark park en awake vdd vss sg13g2_nand2_1
+
+* Hold
+xr_hold en_drive hold_ramp vss rhigh w=0.5u l=300u b=0 m=1 $ about 820 kOhm, with the capacitor 1.5 us
+xc_hold hold_ramp vss cap_cmim w=36u l=36u m=1 $ about 1.9 pF
+xhold_n hold_n hold_ramp vdd vss sg13g2_inv_1
+xhold hold hold_n vdd vss sg13g2_inv_1
+xon on en hold vdd vss sg13g2_or2_1
 .ends wake_timer
