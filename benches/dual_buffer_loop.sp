@@ -54,9 +54,9 @@ iprobe_b 0 vp_b_drive dc 0 ac 0
 set num_threads=1
 let supply = @vsupply[dc]
 set level = "$&supply"
-* Source stepping only, so that a failed operating point stops the run rather than leaving
-* a false state from the transient fallback
-optran 0 0 1 0 0 0
+* No transient fallback, so that a failed operating point stops the run rather than leaving
+* a false state
+optran 1 1 1 0 0 0
 
 * Code 0 leaves B's output stage the least current, code 1023 dumps the whole ladder current
 foreach code 0 1023

@@ -15,10 +15,9 @@ alter vcode_a9 dc = 0
 alter vcode_b9 dc = 0
 alter vref acmag = 1
 
-* Source stepping only. Where it fails (slow_cold) the run must stop: ngspice's last resort,
-* a transient reported as the operating point, leaves the dual in a false state whose noise
-* comes out far too low.
-optran 0 0 1 0 0 0
+* Plain operating point without the transient fallback, which would leave the dual in a false
+* state whose noise comes out far too low, so a failed state stops the run
+optran 1 1 1 0 0 0
 
 * States: both enabled (OUT_A, then OUT_B), a alone, b alone
 foreach case 1 2 3 4

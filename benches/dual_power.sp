@@ -34,8 +34,8 @@ set powerdown = "$&idle"
 destroy all
 
 * Enabled states: both, a alone, b alone. The circuit is static there, so the operating point
-* gives the average power. At slow_cold source stepping fails, so each state is solved at
-* 27 C and then at -40 C, as in dual_static. The transient fallback is off, so a state that
+* gives the average power. At slow_cold each state is solved at 27 C and then at -40 C, as in
+* dual_static. The transient fallback is off, so a state that
 * still fails stops the run.
 save i(vsupply)
 foreach case 1 2 3
@@ -53,7 +53,7 @@ foreach case 1 2 3
     alter venable_a dc = $level
     alter venable_b dc = 0
   end
-  optran 0 0 1 0 0 0
+  optran 1 1 1 0 0 0
   if homotopy = 0
     op
     let power = -i(vsupply)*$level*1e6

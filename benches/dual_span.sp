@@ -49,11 +49,11 @@ foreach case 1 2 3
       alter vcode_b$bit dc = $source
     end
 
-    * Source stepping fails at slow_cold, and the transient that follows lands on a false
-    * state (OUT near 0 V). So in the cold at 1.08 V, which here includes fast, each state is
-    * solved at 27 C and then once more at -40 C, starting from the first solution. The
-    * transient fallback is off, so a state that still fails stops the run.
-    optran 0 0 1 0 0 0
+    * At slow_cold the shared bias still leaves gmin stepping late for some states, so in the
+    * cold at 1.08 V, which here includes fast, each state is solved at 27 C and then once more
+    * at -40 C, starting from the first solution. The transient fallback is off, so a state
+    * that still fails stops the run.
+    optran 1 1 1 0 0 0
     if homotopy = 0
       op
       let reading_{$state}_a_c$code = v(out_a)

@@ -66,12 +66,11 @@ foreach case 1 2 3 4 5 6
     alter vcode_{$other}$bit dc = $source
   end
 
-  * Source stepping finds every state at the corner's own temperature but at slow_cold, where
-  * it fails, as do gmin stepping and a plain op of ten minutes. There the state is solved at
-  * 27 C and then once more at -40 C, starting from the first solution. The 27 C start fails
-  * in turn for some states at fast (1.32 V), so only a cold corner at 1.08 V takes it. The
-  * transient fallback is off, so a state that still fails stops the run.
-  optran 0 0 1 0 0 0
+  * A plain op finds every state at the corner's own temperature but at slow_cold, where the
+  * shared bias still leaves gmin stepping late for some states. There the state is solved at
+  * 27 C and then once more at -40 C, starting from the first solution. The transient fallback
+  * is off, so a state that still fails stops the run.
+  optran 1 1 1 0 0 0
   if homotopy = 0
     op
     let reading_{$state}_{$victim}_c512 = v(out_$victim)

@@ -1,0 +1,29 @@
+# Gmin stepping of the dual: the wake timer and the shared bias
+
+The dual found no DC operating point by gmin stepping at any corner, while the single channel finds every one that way. We stopped dynamic gmin stepping at fixed shunts (`option gshunt`) in copies of the `dual_power` deck at slow_cold, with a at code 512 and b at code 0, and read the circuit there. It converged down to 1e-6 S and failed at 1e-7 S.
+
+## Wake timer
+
+At 1e-6 S the timer node of each wake timer sat at 0.13 V instead of 1.07 V. The node hangs on 820 kOhm of rhigh, so the shunt of the stepping held it low until about 1e-7 S. Both channels were therefore parked, with their codes forced to 1023, and the codes jumped to their real values only near the end of the stepping, where every node is nearly free and the cross-coupled gate pairs of the drivers snap. No gmin step could follow that jump. With the timer's resistor replaced by 1 kOhm in the same copy, dynamic gmin stepping converged (OUT_A 0.53313 V).
+
+The fix gives each delay a ramp of its own, and each ramp sits at 0 V in the state where it decides its output, which is where the shunt pulls it anyway:
+
+| Ramp | Driven from | At 0 V while | Decides |
+|---|---|---|---|
+| wake | EN inverted | EN high | park |
+| hold | EN | EN low | on |
+
+A single ramp driven from EN inverted, tried first, fixed the states with both channels on but not a channel alone, because on of the parked channel then fell only late in the stepping. The second ramp costs one more rhigh of 300 um and one 1.9 pF capacitor a channel. The wake ramp is 310 um long, 3 % over the hold ramp, because a falling ramp crosses the kit inverter's threshold sooner than a rising one. Three inverters follow it so that park falls as sharply as before. The timer alone, EN stepped on a powered supply:
+
+| Corner | park after EN rises, old (us) | new (us) | on after EN falls, old (us) | new (us) | park fall time, old (ns) | new (ns) |
+|---|---|---|---|---|---|---|
+| typical | 1.348 | 1.356 | 1.166 | 1.166 | 1.28 | 0.22 |
+| slow_cold | 2.141 | 2.191 | 1.458 | 1.457 | 2.26 | 0.86 |
+
+Park still rises within 0.2 ns of EN falling, as before.
+
+## Shared bias
+
+With the new timer, both channels at code 512 still failed at slow_cold, between 3e-7 and 1e-6 S. At 1e-6 S the bias core was starved (NMOS gate 0.207 V, cascode gate 0.193 V, 80 nA in its resistor), where the single channel's bias at the same shunt already ran at about 2 uA (0.294 V and 0.373 V). The cause is that every MOS gate of the kit's models takes the stepping's shunt on an internal node: two gates on a net held by an ideal 0.3 V source drew 0.6 uA at 1e-6 S. The dual's core drives four outputs instead of two, so its NMOS gate and cascode gate each carry two more gates, and under the shunt their load starves a core whose start-up is too weak to work there. Adding a single XMO or a single XMC to the single channel's bias was enough to starve it in the same way. The core then starts only near 1e-7 S, and the four opamps and both ladders change with it, which the stepping cannot follow.
+
+That part is in `bias_core`, whose start-up and branch currents the single channel shares, so it is left as it is. The benches therefore keep the temperature step at slow_cold.
