@@ -11,13 +11,6 @@ vlogic vdd_logic 0 dc {vdd}
 set num_threads=1
 let supply = @vsupply[dc]
 set level = "$&supply"
-let span = $temp - 27
-let homotopy = 0
-if $temp < 0
-  if supply < 1.1
-    let homotopy = 1
-  end
-end
 
 * Both channels at code 512
 alter vcode_a9 dc = 0
@@ -34,9 +27,7 @@ set powerdown = "$&idle"
 destroy all
 
 * Enabled states: both, a alone, b alone. The circuit is static there, so the operating point
-* gives the average power. At slow_cold each state is solved at 27 C and then at -40 C, as in
-* dual_static. The transient fallback is off, so a state that
-* still fails stops the run.
+* gives the average power. The transient fallback is off, so a state that fails stops the run.
 save i(vsupply)
 foreach case 1 2 3
   if $case = 1
@@ -54,13 +45,8 @@ foreach case 1 2 3
     alter venable_b dc = 0
   end
   optran 1 1 1 0 0 0
-  if homotopy = 0
-    op
-    let power = -i(vsupply)*$level*1e6
-  else
-    dc temp 27 $temp $&span
-    let power = -i(vsupply)[1]*$level*1e6
-  end
+  op
+  let power = -i(vsupply)*$level*1e6
   let power_{$state}_uw = power
   print power_{$state}_uw
   set power_$case = "$&power"

@@ -12,13 +12,6 @@ set num_threads=1
 save v(out_a) v(out_b) v(ref)
 let supply = @vsupply[dc]
 set level = "$&supply"
-let span = $temp - 27
-let homotopy = 0
-if $temp < 0
-  if supply < 1.1
-    let homotopy = 1
-  end
-end
 
 * States: both enabled, a alone, b alone
 foreach case 1 2 3
@@ -49,22 +42,12 @@ foreach case 1 2 3
       alter vcode_b$bit dc = $source
     end
 
-    * At slow_cold the shared bias still leaves gmin stepping late for some states, so in the
-    * cold at 1.08 V, which here includes fast, each state is solved at 27 C and then once more
-    * at -40 C, starting from the first solution. The transient fallback is off, so a state
-    * that still fails stops the run.
+    * No transient fallback, so a state that fails stops the run
     optran 1 1 1 0 0 0
-    if homotopy = 0
-      op
-      let reading_{$state}_a_c$code = v(out_a)
-      let reading_{$state}_b_c$code = v(out_b)
-      let reading_{$state}_ref_c$code = v(ref)
-    else
-      dc temp 27 $temp $&span
-      let reading_{$state}_a_c$code = v(out_a)[1]
-      let reading_{$state}_b_c$code = v(out_b)[1]
-      let reading_{$state}_ref_c$code = v(ref)[1]
-    end
+    op
+    let reading_{$state}_a_c$code = v(out_a)
+    let reading_{$state}_b_c$code = v(out_b)
+    let reading_{$state}_ref_c$code = v(ref)
     print reading_{$state}_a_c$code reading_{$state}_b_c$code reading_{$state}_ref_c$code
     destroy all
   end

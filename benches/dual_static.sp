@@ -12,13 +12,6 @@ set num_threads=1
 save v(out_a) v(out_b)
 let supply = @vsupply[dc]
 set level = "$&supply"
-let span = $temp - 27
-let homotopy = 0
-if $temp < 0
-  if supply < 1.1
-    let homotopy = 1
-  end
-end
 
 * States: a 512 with b at 0 and 1023, b 512 with a at 0 and 1023, a alone, b alone
 foreach case 1 2 3 4 5 6
@@ -66,18 +59,10 @@ foreach case 1 2 3 4 5 6
     alter vcode_{$other}$bit dc = $source
   end
 
-  * A plain op finds every state at the corner's own temperature but at slow_cold, where the
-  * shared bias still leaves gmin stepping late for some states. There the state is solved at
-  * 27 C and then once more at -40 C, starting from the first solution. The transient fallback
-  * is off, so a state that still fails stops the run.
+  * No transient fallback, so a state that fails stops the run
   optran 1 1 1 0 0 0
-  if homotopy = 0
-    op
-    let reading_{$state}_{$victim}_c512 = v(out_$victim)
-  else
-    dc temp 27 $temp $&span
-    let reading_{$state}_{$victim}_c512 = v(out_$victim)[1]
-  end
+  op
+  let reading_{$state}_{$victim}_c512 = v(out_$victim)
   print reading_{$state}_{$victim}_c512
   destroy all
 end

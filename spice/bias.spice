@@ -81,8 +81,11 @@ xoutput_a ibias_a en nmos_gate cascode_gate vss bias_output
 xoutput_b ibias_b en nmos_gate cascode_gate vss bias_output
 .ends bias
 
-* Two channels: each opamp A runs while its channel's on is high, and the core and both
+* Two channels: each opamp A runs while its channel's on is high, and both cores and both
 * opamps B while either is. Either is handed on to the drivers and the opamps B.
+* Each channel has a core of its own with two outputs, as in the single channel. Gmin stepping
+* puts its shunt on every MOS gate, and one core with four outputs carried so many gates that
+* it stayed starved down to 3e-7 S, too late for the rest of the dual to follow.
 .subckt bias_dual ibias_a_a ibias_b_a ibias_a_b ibias_b_b either on_a on_b vdd vss
 
 * Either channel on
@@ -90,16 +93,17 @@ XMNORP1 nor_mid on_a vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=
 XMNORP2 either_n on_b nor_mid vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked pull-up, twice the inverter's width
 XMNORN1 either_n on_a vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, drives one inverter
 XMNORN2 either_n on_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, drives one inverter
-XMEITHERP either either_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives both decoders, both opamps B and the core
-XMEITHERN either either_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives both decoders, both opamps B and the core
+XMEITHERP either either_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives both decoders, both opamps B and both cores
+XMEITHERN either either_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives both decoders, both opamps B and both cores
 
-xcore nmos_gate cascode_gate either vdd vss bias_core
+xcore_a nmos_gate_a cascode_gate_a either vdd vss bias_core
+xcore_b nmos_gate_b cascode_gate_b either vdd vss bias_core
 XMONAP on_a_n on_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives one steering gate
 XMONAN on_a_n on_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives one steering gate
 XMONBP on_b_n on_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives one steering gate
 XMONBN on_b_n on_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives one steering gate
-xoutput_a_a ibias_a_a on_a on_a_n nmos_gate cascode_gate vdd vss bias_output_steered
-xoutput_b_a ibias_b_a either nmos_gate cascode_gate vss bias_output
-xoutput_a_b ibias_a_b on_b on_b_n nmos_gate cascode_gate vdd vss bias_output_steered
-xoutput_b_b ibias_b_b either nmos_gate cascode_gate vss bias_output
+xoutput_a_a ibias_a_a on_a on_a_n nmos_gate_a cascode_gate_a vdd vss bias_output_steered
+xoutput_b_a ibias_b_a either nmos_gate_a cascode_gate_a vss bias_output
+xoutput_a_b ibias_a_b on_b on_b_n nmos_gate_b cascode_gate_b vdd vss bias_output_steered
+xoutput_b_b ibias_b_b either nmos_gate_b cascode_gate_b vss bias_output
 .ends bias_dual
