@@ -27,3 +27,34 @@ Park still rises within 0.2 ns of EN falling, as before.
 With the new timer, both channels at code 512 still failed at slow_cold, between 3e-7 and 1e-6 S. At 1e-6 S the bias core was starved (NMOS gate 0.207 V, cascode gate 0.193 V, 80 nA in its resistor), where the single channel's bias at the same shunt already ran at about 2 uA (0.294 V and 0.373 V). Every MOS gate of the kit's models takes the stepping's shunt on an internal node: two gates on a net held by an ideal 0.3 V source drew 0.6 uA at 1e-6 S. The dual's one core drove four outputs instead of two, so its NMOS gate and cascode gate each carried two more gates, and under the shunt that load starved a core whose start-up cannot work there. Adding a single output mirror or a single output cascode to the single channel's bias was enough to starve it in the same way (NMOS gate 0.215 V and 0.241 V). The core then started only near 1e-7 S, and the four opamps and both ladders changed with it, which the stepping could not follow.
 
 Each channel now has a core of its own with two outputs, A's steered and B's plain, exactly the load of the single channel's core. Both cores run while either EN is high, so a channel in standby keeps its opamp B biased as before. The second core costs its three 5 uA branches, about 18 uW at typical, and `bias_core` and `bias_output` are unchanged. With both changes, both channels at code 512 and a alone at code 512 converge at slow_cold by dynamic gmin stepping (OUT 0.53312 V).
+
+## Runs
+
+With both changes every operating point of the five benches converged by dynamic gmin stepping, at the corner's own temperature and without a failed step: 28 solves a corner, none by source stepping. The temperature step is gone from `dual_static`, `dual_span` and `dual_power`, and the transient fallback stays off. `signoff sim signoff/dual.toml BENCH --corner NAME --schematic --samples 0`:
+
+| Bench | Figure | typical | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| dual_span | span (V) | 0.7024 | 0.7077 | 0.6958 | 0.7073 |
+| dual_span | code 0 (V) | 0.1767 | 0.1812 | 0.1737 | 0.1792 |
+| dual_span | code 1023 (V) | 0.8791 | 0.8890 | 0.8695 | 0.8864 |
+| dual_static | DC crosstalk (LSB) | 0.0097 | 0.0130 | 0.0060 | 0.0157 |
+| dual_static | midcode error (mV) | 0.209 | 7.07 | 6.25 | 5.31 |
+| dual_noise | worst state (uVrms) | 34.28 | 41.05 | 28.71 | 31.61 |
+| dual_buffer_loop | phase margin (deg) | 72.14 | 76.07 | 68.79 | 71.65 |
+| dual_power | both on (uW) | 749.8 | 821.2 | 739.8 | 444.5 |
+| dual_power | one in standby (uW) | 578.2 | 633.7 | 570.4 | 343.1 |
+| dual_power | both EN low (nA) | 47.8 | 938 | 80.9 | 3.11 |
+
+`dual_noise` misses its 40 uVrms stretch at slow. `dual_noise` and `dual_buffer_loop` gave no figure at slow_cold before.
+
+The operating point did not get cheaper. Dynamic gmin stepping takes about 7 CPU seconds a state at typical and about 15 at slow_cold, where source stepping took 4 to 6.5 s at typical on the old circuit. Source stepping still fails at slow_cold on the new circuit, near 1 % of the supply.
+
+| Bench, CPU seconds | typical | slow | fast | slow_cold |
+|---|---|---|---|---|
+| dual_span | 79 | 54 | 101 | 104 |
+| dual_static | 78 | 74 | 49 | 116 |
+| dual_noise | 48 | 50 | 30 | 68 |
+| dual_buffer_loop | 91 | 102 | 69 | 122 |
+| dual_power | 56 | 57 | 35 | 59 |
+
+Before the change, `dual_static` took 51 s at typical and 74 s at slow_cold (with the temperature step), and `dual_power` 53 s at slow_cold.
