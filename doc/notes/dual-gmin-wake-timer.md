@@ -26,7 +26,7 @@ Park still rises within 0.2 ns of EN falling, as before.
 
 With the new timer, both channels at code 512 still failed at slow_cold, between 3e-7 and 1e-6 S. At 1e-6 S the bias core was starved (NMOS gate 0.207 V, cascode gate 0.193 V, 80 nA in its resistor), where the single channel's bias at the same shunt already ran at about 2 uA (0.294 V and 0.373 V). Every MOS gate of the kit's models takes the stepping's shunt on an internal node: two gates on a net held by an ideal 0.3 V source drew 0.6 uA at 1e-6 S. The dual's one core drove four outputs instead of two, so its NMOS gate and cascode gate each carried two more gates, and under the shunt that load starved a core whose start-up cannot work there. Adding a single output mirror or a single output cascode to the single channel's bias was enough to starve it in the same way (NMOS gate 0.215 V and 0.241 V). The core then started only near 1e-7 S, and the four opamps and both ladders changed with it, which the stepping could not follow.
 
-Each channel now has a core of its own with two outputs, A's steered and B's plain, exactly the load of the single channel's core. Both cores run while either EN is high, so a channel in standby keeps its opamp B biased as before. The second core costs its three 5 uA branches, about 18 uW at typical, and `bias_core` and `bias_output` are unchanged. With both changes, both channels at code 512 and a alone at code 512 converge at slow_cold by dynamic gmin stepping (OUT 0.53312 V).
+Each channel now has a core of its own with two outputs, A's steered and B's plain, exactly the load of the single channel's core. Both cores run while either EN is high, so a channel in standby keeps its opamp B biased as before. The second core costs its three 5 uA branches, about 18 uW at typical, and with both EN low it adds 0.5 nA of leakage at typical and 11 nA at slow (the bias alone, old against new). `bias_core` and `bias_output` are unchanged. With both changes, both channels at code 512 and a alone at code 512 converge at slow_cold by dynamic gmin stepping (OUT 0.53312 V).
 
 ## Runs
 
