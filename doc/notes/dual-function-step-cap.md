@@ -7,3 +7,5 @@ The single channel's 20 ns cap got through the sequence at typical, slow and fas
 Fix: the cap is 10 ns. The slow_cold sequence then ran to its end in 668 CPU seconds. The codes sampled with each channel alone at typical moved by at most 3.5 uV (0.005 LSB) between the 20 ns and the 10 ns run (for example code 512 of channel a, 0.5280537 and 0.5280572 V). A larger cap saves little anyway, because most of the time points are spent at the code and enable edges.
 
 The 10 ns cap is not a full fix. With it the bench ran at typical (714 CPU seconds) and slow_cold (716), but at fast it stopped the same way at 12.0003 us, just after both channels stepped to code 511, after 199 CPU seconds (`signoff sim signoff/dual.toml dual_function --corner fast --schematic --samples 0`). Still open: the next thing to try is the single channel's remedy list (gear with a tighter reltol is fixed by the configuration, so pin edges slower than 1 ns or a larger chgtol are the candidates).
+
+Since the operating point converges at every corner (doc/notes/dual-gmin-wake-timer.md), the bench starts from it again with the 20 ns cap and runs a 28 us sequence with codes 511 and 512 in each state.

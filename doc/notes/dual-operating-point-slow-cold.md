@@ -15,3 +15,5 @@ With EN_A high and EN_B low the whole dual fails in the same way. With both ENs 
 ## What the benches do meanwhile
 
 `dual_function` now solves its operating point with both channels off, raises both ENs at 0.1 us and starts its sequence 8 us later. With a lead of 3 us, the slow tail of VCMF after the wake (doc/notes/dual-vcmf-filter.md) still took 0.6 LSB off the 511 to 512 step of both channels at slow_cold (0.40 LSB against 1.05 LSB for each channel alone). The lead costs 8 us of transient at every corner, and it also shows every corner waking from power-down. `dual_settling` was tried the same way and still had no figure at slow_cold, because VCMF follows REF slowly after a wake (doc/notes/dual-vcmf-filter.md): OUT_B at code 512 was still 28 mV high when the first step came, 3.4 us after EN. The same 8 us lead would double the cost of `dual_settling`, so it starts from the operating point and gives no figure at slow_cold until the dual solves there.
+
+Fix: with the wake timer and the bias changed (doc/notes/dual-gmin-wake-timer.md) the dual solves at slow_cold from zero, so `dual_function` and `dual_settling` both start from the operating point with both channels on, and `dual_function` no longer needs the wake and its 8 us lead.

@@ -34,3 +34,5 @@ Each state still costs about 8 s, five to six times the 12 s a run that `dual_st
 Under mismatch source stepping is a lottery. `signoff sim signoff/dual.toml dual_static --corner typical --schematic --samples 3` lost sample 2, where the first state (a 512, b 0) failed, while samples 1 and 3 gave all six readings. With `option itl2=100` sample 2 converged, but sample 1 failed in the same state, and the run cost 40 % more. The state with the other channel at code 0 is the one that fails, here and at fast. So `dual_static` cannot yet run its 30 samples, and the fix is the circuit's: every state has to converge from zero as the single channel's do since its bias was changed.
 
 `.noise` and `.ac` start from an operating point of their own, which no continuation can reach. `dual_noise` and `dual_buffer_loop` therefore use source stepping at the corner's temperature and stop where it fails, which they do at slow_cold. The single channel had the same failure at slow_cold, caused by a false state of the bias block on the gmin path (see dc-convergence-slow-cold.md). The dual's bias is on the failing path again. In copies of the `dual_static` deck at slow_cold, code 512 on both channels, source stepping converged with `bias_dual` replaced by four ideal 5 uA sinks and EITHER tied high (OUT 0.53319 V, 71 s with the failed gmin stepping before it), and failed with the real `bias_dual` and the standby gates taken out. Gmin stepping failed in both copies, so something besides the bias stops it.
+
+Fix: the causes were the wake timer and the load on the shared bias core under gmin stepping (doc/notes/dual-gmin-wake-timer.md). Every state now converges from zero by dynamic gmin stepping at all four corners, and the benches use a plain `op` with the transient fallback off (`optran 1 1 1 0 0 0`) instead of the temperature step.
