@@ -13,7 +13,7 @@ vlogic vdd_logic 0 dc {vdd}
 .control
 set num_threads=1
 save v(out_a) v(out_b)
-tran 1n 10u 0 20n
+tran 1n 10u 0 10n
 wrdata settling.txt v(out_a) v(out_b)
 .endc
 .end
