@@ -11,3 +11,5 @@ A channel that goes into standby or wakes moved the other channel's output at co
 | Opamp pull-down 0.5 um by 2 um, about 1 us for 20 pF | 0.42 | 0.75 | on rising EN, the legs leaving DUMP for VG once the timer lets them go, through REF |
 
 The fixes kept are the last two rows together with the hold: `on_x` (EN or the timer's output) enables opamp A and its bias, the A outputs of `bias_dual` steer their 5 uA to VDD while off, and the opamp's output pull-down is weak. The 10 pF on the bias lines was dropped again once the outputs were steered. The single channel shares the opamp, so its OUT now falls to VSS in about 1 us after EN falls instead of 20 ns; no row of the single channel depends on that time.
+
+Later each channel got a bias core of its own, so that the operating point converges (doc/notes/dual-gmin-wake-timer.md), and the two channels' bias lines are now apart as well. With every change in, `dual_function` gave 0.57, 0.66 and 0.53 LSB at typical, fast and slow_cold on the schematic.
