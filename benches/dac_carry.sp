@@ -22,6 +22,10 @@ vcode2 d2_in 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 0.7u 0 0.701u {vdd} 2u {vdd} 2.00
 vcode1 d1_in 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 0.7u 0 0.701u {vdd} 2u {vdd} 2.001u 0 2.5u 0 2.501u {vdd})
 vcode0 d0_in 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 0.7u 0 0.701u {vdd} 2u {vdd} 2.001u 0 2.5u 0 2.501u {vdd})
 
+* A quiet pin stalls the kit's MOS models with 'timestep too small' at the 2.5 us edge with the
+* default 1 pA abstol, as in dac_function (doc/notes/function-timestep-slow.md).
+.option abstol=1e-11 chgtol=1e-15
+
 * After its first nanoseconds the glitch is smooth, so a 20 ns maximum step keeps its peak within 0.01 LSB.
 .control
 set num_threads=1
