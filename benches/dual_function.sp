@@ -13,7 +13,7 @@ vlogic vdd_logic 0 dc {vdd}
 .control
 set num_threads=1
 save v(out_a) v(out_b) v(xdut.vg_a) v(xdut.vp_a) v(xdut.vg_b) v(xdut.vp_b) v(xdut.xstandby.park_a) v(xdut.xstandby.park_b)
-tran 10n 28u 0 20n
+tran 10n 28u 0 10n
 wrdata function.txt v(out_a) v(out_b)
 wrdata wake.txt v(xdut.vg_a) v(xdut.vp_a) v(xdut.xstandby.park_a) v(xdut.vg_b) v(xdut.vp_b) v(xdut.xstandby.park_b)
 .endc

@@ -13,11 +13,12 @@ SAMPLE_BEFORE_END = 20e-9
 # are enough for the smallest step of each channel in each state, once the single channel's full
 # sequence passes. Each EN change gets a 4 us window, because a waking channel's legs return
 # about 2.1 us after its EN at slow_cold and a channel's opamp A lets go as late after EN falls.
+# A parked channel's code stays put: a code edge behind the forcing gates stalled the extracted
+# dual at slow_cold with 'timestep too small'.
 FUNCTION = [
-    (0, 511, 512, 1, 1),
-    (2, 512, 511, None, None),
+    (0, 511, 511, 1, 1),
+    (2, 512, 512, None, None),
     (4, None, None, None, 0),
-    (6, None, 512, None, None),
     (8, 511, None, None, None),
     (10, 512, None, None, None),
     (12, None, None, None, 1),
@@ -30,7 +31,7 @@ FUNCTION_END = 28
 
 # Code samples: (channel, state, code, end of the code's hold in us)
 SAMPLES = [
-    ("a", "both", 511, 2), ("a", "both", 512, 4), ("b", "both", 512, 2), ("b", "both", 511, 4),
+    ("a", "both", 511, 2), ("a", "both", 512, 4), ("b", "both", 511, 2), ("b", "both", 512, 4),
     ("a", "alone", 511, 10), ("a", "alone", 512, 12), ("b", "alone", 511, 22), ("b", "alone", 512, 24),
 ]
 

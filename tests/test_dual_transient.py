@@ -187,7 +187,7 @@ def test_a_good_folder_prints_the_rows(tmp_path, capsys):
 
 # The sequence of benches/dual_function.sp
 SAMPLES = [
-    ("a", "both", 511, 2), ("a", "both", 512, 4), ("b", "both", 512, 2), ("b", "both", 511, 4),
+    ("a", "both", 511, 2), ("a", "both", 512, 4), ("b", "both", 511, 2), ("b", "both", 512, 4),
     ("a", "alone", 511, 10), ("a", "alone", 512, 12), ("b", "alone", 511, 22), ("b", "alone", 512, 24),
 ]
 ENABLES = {("b", "fall"): (4e-6, 8e-6), ("b", "rise"): (12e-6, 16e-6), ("a", "fall"): (16e-6, 20e-6), ("a", "rise"): (24e-6, 28e-6)}
