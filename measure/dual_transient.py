@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import carry, settling, transfer
+from . import carry, dual, settling
 from .readings import MeasureError, columns, figures, log_text
 
 CHANNELS = ("a", "b")
@@ -20,11 +20,8 @@ STATES = ("both", "alone")
 CODES = (511, 512)
 SAMPLE = re.compile(r"out_([ab])_(both|alone)_c(\d+)$")
 
-# Crosstalk is given in the dual's own nominal LSB. Two ladders (each like 28.39 kOhm to VSS)
-# and the 38.98 kOhm divider behind the 1 kOhm source put REFN at 0.82109 V, against 0.84836 V
-# with the single channel's one ladder, and every term of OUT scales with REFN: 0.67175 mV.
-REFN_RATIO = 0.82109 / 0.84836
-NOMINAL_LSB_V = transfer.NOMINAL_LSB_V * REFN_RATIO
+# Crosstalk and steps are given in the dual's own nominal LSB, 0.67175 mV
+NOMINAL_LSB_V = dual.NOMINAL_LSB_V
 
 # A waking channel's VG counts as held within this of VP
 VG_HELD_V = 3e-3
