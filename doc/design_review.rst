@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of twigdac was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review hunted faults in ordinary operation, limits and mode changes, and the budgets. The second read the corrected plan again. Each case below was worked through by hand in the review, then covered by a bench or a run on the transistor-level schematic. Figures name the bench, and "typical" is tt, 1.2 V, 27 C. In the first two tables they come from ``signoff run signoff/twigdac.toml`` on the whole schematic, before the core was drawn, unless a line says otherwise. The first cut and the plan of the layout, logic and model were reviewed later, and the next two tables give figures from the same run with the core extracted from its layout. The last table is the review of the built specification, with figures from the clean-clone CI run of the design that answers it.
+The plan of twigdac was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review hunted faults in ordinary operation, limits and mode changes, and the budgets. The second read the corrected plan again. Each case below was worked through by hand in the review, then covered by a bench or a run on the transistor-level schematic. Figures name the bench, and "typical" is tt, 1.2 V, 27 C. In the first two tables they come from ``signoff run signoff/twigdac.toml`` on the whole schematic, before the core was drawn, unless a line says otherwise. The first cut and the plan of the layout, logic and model were reviewed later, and the next two tables give figures from the same run with the core extracted from its layout. The review of the built specification follows, with figures from the clean-clone CI run of the design that answers it, and last the review of the second-channel plan.
 
 First review
 ------------
@@ -160,7 +160,7 @@ Review of the layout, logic and model plan
 Review of the built specification
 ---------------------------------
 
-With every row met, the drawn core, its extraction, the model and the decoder were read as a designer would, and a few cases were run outside sign-off on the extracted core. Figures in the last column come from the clean-clone CI run of ``signoff run signoff/twigdac.toml`` and ``signoff run signoff/core.toml`` (core extracted, other blocks schematic), unless a line says otherwise. The findings D1 and D2 concern the second channel and are taken with it.
+With every row met, the drawn core, its extraction, the model and the decoder were read as a designer would, and a few cases were run outside sign-off on the extracted core. Figures in the last column come from the clean-clone CI run of ``signoff run signoff/twigdac.toml`` and ``signoff run signoff/core.toml`` (core extracted, other blocks schematic), unless a line says otherwise. The findings D1 and D2 concern the second channel and are taken with it in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,52 @@ With every row met, the drawn core, its extraction, the model and the decoder we
      - Not done yet. It waits for the layout work that follows the second channel.
      - Core area 215.4 um by 414.1 um (89,187 um2).
 
+Review of the second-channel plan
+---------------------------------
+
+The plan's second channel and the draft rows of the dual were reviewed before it was built. Figures in the last column come from the clean-clone CI runs of 18225fa and fbaae20 (``signoff run`` of ``signoff/dual.toml`` and ``signoff/twigdac.toml``, core extracted, other blocks schematic), unless a line says otherwise. The two runs had the same circuits; the later one changed the dual's function sequence and the carry bench's tolerance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - D1
+     - Two ladders on one REF pin lower REFN to about 0.821 V, so the span at fast falls to about 0.683 V with the single channel's core.
+     - medium
+     - R_F and R_INJ were solved again on the schematic with a second ladder on REF: R_F is one unit in series with four parallel units and a two-unit string (1 + 2/9 units, 24.4 kOhm, +1.85 %), and R_INJ is two parallel units beside a string of seven (7/15 unit, 9.33 kOhm, +1.1 %). The core was redrawn once with them and serves both products.
+     - ``dual_span`` at 1.08 V: span 0.702, 0.708, 0.696 and 0.707 V at typical, slow, fast and slow_cold, code 0 at least 0.174 V and code 1023 at most 0.889 V. The single channel's ``dac_span`` on the redrawn core: span at least 0.721 V, code 0 at least 0.180 V, code 1023 at most 0.915 V at slow.
+   * - D2
+     - A common-mode buffer shared by both channels would carry one channel's 31 uA dump-current step onto the other's VP.
+     - medium
+     - One opamp B a channel. Only the divider and its filter are shared, and each B takes V_CM through 8 kOhm and 10 pF of its own.
+     - ``dual_settling``: the other channel at code 512 moves by at most 0.39 LSB on the rising full-scale step at typical (schematic, ``signoff sim``). ``dual_buffer_loop``: B's phase margin 71.2, 75.1, 67.8 and 70.7 degrees at the four corners.
+   * - D3
+     - A disabled channel that opens every switch moves REFN between 0.821 and 0.848 V, and the running channel's OUT by 3.3 % each time the other EN toggles.
+     - high
+     - While either EN is high, a disabled channel is in standby: A off and OUT at VSS, B on, its code forced to 1023 so every leg is in DUMP. A wake timer of about 1.4 us keeps the legs in DUMP after EN rises until A holds VG, and keeps A and its bias on for about 1.2 us after EN falls. The A outputs of the bias steer their current to VDD while off, and the opamps' OUT pull-down takes about 1 us, because the first cut's switched outputs and 20 ns pull-down kicked the other channel by up to 4.2 LSB (doc/notes/dual-enable-crosstalk.md).
+     - ``dual_static`` without mismatch: code 512 moves by 0.0097 LSB at typical between the other channel at code 0 and 1023. Enable crosstalk, row ``enable_crosstalk_peak`` (at most 1 LSB): 0.543, 0.473, 0.625 and 0.515 LSB at typical, slow, fast and slow_cold. Every locked row of ``signoff/dual.toml`` takes the worse channel over both on, a alone and b alone.
+   * - D4
+     - Rows with both channels enabled and one stepping would pass a shared B, a channel whose bias is gated by the other's EN, or a starved channel.
+     - high
+     - Every locked figure of the dual is the worse channel over both on, a alone and b alone. ``dual_startup`` reads all four bias currents after a supply ramp and after each EN rises, in each state, on the bias block with its four opamps. A planted fault gates channel b's bias outputs by channel a's enable. The bias block holds a core for each channel, both running while either channel is on, because one core with four outputs starved under gmin stepping and no operating point was found (doc/notes/dual-gmin-wake-timer.md).
+     - ``dual_startup``: 0.29, 0.47, 0.30 and 0.43 us at the four corners, the worst of six cases. The planted fault ``tests/faults/bias_b_gated_by_en_a.patch`` leaves ``dual_bias_startup`` without a figure and is caught by the ``faults`` check. ``dual_function`` smallest step 0.988, 1.001, 0.912 and 1.018 LSB.
+   * - D5
+     - B's input pair couples its VP onto VCMF, so a 31 uA dump step of one channel reaches the other at several LSB with 10 pF on VCMF.
+     - medium
+     - B stays on while either EN is high. VCMF carries 135 pF, sized from ``dual_settling``, and each B sits behind 8 kOhm and 10 pF of its own, which also gives B the single channel's source at its input: with the 135 pF directly on both inputs, B's phase margin fell to 36 degrees at fast. The falling full-scale step still reaches the other channel through REF (doc/notes/dual-crosstalk-ref-path.md).
+     - ``dual_settling``: DAC-to-DAC impulse 0.359, 0.358, 0.350 and 0.446 nV s against 0.5; peak 2.08, 1.78, 2.42 and 2.09 LSB against 1 LSB, from the falling step, which stays in ``signoff/pending`` after the attempts of doc/notes/dual-crosstalk-ref-path.md. With 41 pF the rising step alone moved the other channel by 1.7 LSB.
+   * - D6
+     - Rppd falls to about 0.89 of nominal at fast while the 1 kOhm source does not, so the dual's span there would be 0.683 V with the single channel's core.
+     - medium
+     - Taken with D1, and a code-512 row on the dual against its own nominal line (0.19 V + code × 0.71 V / 1023, times 0.96786 for the lower REFN).
+     - ``dual_static``: the worst code-512 error over 30 mismatch samples is 4.42 mV against 30 mV. The single channel's ``dac_static``: 3.94 mV.
+   * - D7
+     - The other channel's VG and DUMP differ by its A's offset, so its ladder current changes with its code by about 0.19 LSB on the victim.
+     - low
+     - A DC crosstalk row of the project at 0.25 LSB over the mismatch samples, with the 0.1 LSB target as a stretch row at every corner.
+     - ``dual_static``, row ``dc_crosstalk``: worst 0.026 LSB over the 30 samples, and 0.0097, 0.0130, 0.0060 and 0.0156 LSB without mismatch at the four corners, so both the row and the target are met.

@@ -4,6 +4,8 @@ twigdac is a 10-bit voltage-output DAC for the 1.2 V core of an automotive senso
 
 The circuit is the biased inverting opamp (Low power data converters for specific applications, Section 4.2.1). An rppd resistor R_INJ from the virtual ground to ground sinks a fixed injection current, which lifts the output window to about 0.19 to 0.90 V while the PMOS input pairs stay close to the low rail and the NMOS switches get full gate drive. The common mode is divided from the reference, so every term of the transfer scales with the reference and the window holds over temperature.
 
+A two-channel version, `twigdac_dual`, puts two such channels on one REF pin with one bias block and one common-mode divider, and is signed off by its own configuration (see Two channels below).
+
 ## Block diagram
 
 ```
@@ -34,44 +36,115 @@ With I_U the LSB current of the ladder and a code bit of 1 steering its leg to V
 
 ## Results
 
-Every row of the specification and every row of the project is met at every corner where it applies, in the clean-clone CI run of 55dfcc3 (`signoff run signoff/twigdac.toml` and `signoff run signoff/core.toml`), and both ended in SIGNOFF PASS. The noise stretch goal of 40 uVrms is met at every corner too. In the whole-DAC runs the core (ladder, switches and their charge dummies, R_F, R_INJ, C_F) is the netlist extracted from its layout, with capacitance only, and the opamps, decoder, drivers, bias and divider are transistor-level schematics with junction areas and estimated wire loads. All seeds are fixed, so every run of these sources gives the same figures. `doc/datasheet.md` gives every figure at every corner, with its bench and netlist.
+Every row of the specification and every row of the project is met at every corner where it applies, in the clean-clone CI run of 18225fa (`signoff run` of `signoff/core.toml` and `signoff/twigdac.toml`), and both ended in SIGNOFF PASS. The noise stretch goal of 40 uVrms is met at every corner too. In the whole-DAC runs the core (ladder, switches and their charge dummies, R_F, R_INJ, C_F) is the netlist extracted from its layout, with capacitance only, and the opamps, decoder, drivers, bias and divider are transistor-level schematics with junction areas and estimated wire loads. All seeds are fixed, so every run of these sources gives the same figures. `doc/datasheet.md` gives every figure at every corner, with its bench and netlist. The core was redrawn with a 1.85 % larger R_F so that it also serves the two-channel DAC below.
 
 | Row | Limit | Worst over the corners | Where |
 |---|---|---|---|
 | Smallest step over the code sequence (`dac_function`) | at least 0.2 LSB | 0.861 LSB | fast |
-| Output noise, 100 Hz to 100 kHz, code 512 (`dac_noise`) | at most 60 uVrms | 37.4 uVrms | slow |
-| Output noise stretch goal (`dac_noise`) | at most 40 uVrms | 37.4 uVrms | slow |
-| DNL at the major carries (`dac_static`) | at most 0.8 LSB | 0.514 LSB | worst of 30 samples |
-| Code-512 error (`dac_static`) | at most 30 mV | 5.08 mV | worst of 30 samples |
-| Span at 1.08 V (`dac_span`) | at least 0.68 V | 0.708 V | fast |
-| Output at code 0 and at code 1023, 1.08 V (`dac_span`) | 0.15 to 0.93 V | 0.188 V, 0.910 V | fast, slow |
-| Settling to 0.5 LSB, full-scale step (`dac_settling`) | at most 1.5 us | 1.22 us | slow_cold |
-| Phase margin of A and of B (`main_loop`, `buffer_loop`) | at least 55 deg | 61.3 deg, 67.9 deg | fast |
+| Output noise, 100 Hz to 100 kHz, code 512 (`dac_noise`) | at most 60 uVrms | 37.7 uVrms | slow |
+| Output noise stretch goal (`dac_noise`) | at most 40 uVrms | 37.7 uVrms | slow |
+| DNL at the major carries (`dac_static`) | at most 0.8 LSB | 0.400 LSB | worst of 30 samples |
+| Code-512 error (`dac_static`) | at most 30 mV | 3.94 mV | worst of 30 samples |
+| Span at 1.08 V (`dac_span`) | at least 0.68 V | 0.721 V | fast |
+| Output at code 0 and at code 1023, 1.08 V (`dac_span`) | 0.15 to 0.93 V | 0.180 V, 0.915 V | fast, slow |
+| Settling to 0.5 LSB, full-scale step (`dac_settling`) | at most 1.5 us | 1.23 us | slow_cold |
+| Phase margin of A and of B (`main_loop`, `buffer_loop`) | at least 55 deg | 61.5 deg, 67.9 deg | fast |
 | Bias start-up (`bias_startup`) | at most 5 us | 0.40 us | slow |
 | Supply power at code 512 (`dac_power`) | at most 600 uW | 375 uW | typical |
-| Model against transistors, noise at code 512 (`model`) | at most 1.5 dB | 0.122 dB | typical sample 1 |
-| Model draws with INL within 1 LSB (`model`, stretch) | at least 95 % | 100 % | both samples |
+| Model against transistors, noise at code 512 (`model`) | at most 1.5 dB | 0.069 dB | fast |
+| Model draws with INL within 1 LSB (`model`, stretch) | at least 95 % | 100 % at sample 2, no value at sample 1 | typical |
 | Decoder bench failures and unknown outputs (`logic_bench`) | 0 | 0 and 0 | RTL and routed netlist |
 | Routing violations, setup and hold slack (`logic_flow`) | 0, at least 0 ns | 0, 0.454 ns, 0.047 ns | slow and fast Liberty |
-| DNL at the major carries of the core alone (`core_static`) | at most 0.8 LSB | 0.394 LSB | worst of 30 samples |
-| DRC and LVS of the core | clean, match | 0 errors, 220 devices and 34 ports | layout |
+| DNL at the major carries of the core alone (`core_static`) | at most 0.8 LSB | 0.318 LSB | worst of 30 samples |
+| DRC and LVS of the core | clean, match | 0 errors, 222 devices and 34 ports | layout |
 
 The project holds a few more figures with rows of its own, which fail CI like the specification's:
 
 | Project row | Limit | Worst over the corners | Where |
 |---|---|---|---|
-| Output noise at code 0, the noisiest code (`dac_noise`) | at most 45 uVrms | 41.6 uVrms | slow |
-| Glitch peak at the 511/512 and 767/768 carries, both directions (`dac_carry`) | at most 2 LSB | 1.46 LSB | slow_cold |
-| Glitch impulse at the same carries (`dac_carry`) | at most 0.3 nV s | 0.101 nV s | fast |
-| Model against transistors by group: opamp A, opamp B, divider, core resistors (`model`) | at most 0.5 dB each | 0.007, 0.036, 0.124, 0.141 dB | slow_cold, slow, fast, fast |
-| R_INJ's return and R_F's series metal (`core_wiring`, goals) | at most 7 Ohm and 12 Ohm | 5.95 Ohm, 10.33 Ohm | drawn metal |
+| Output noise at code 0, the noisiest code (`dac_noise`) | at most 45 uVrms | 41.9 uVrms | slow |
+| Glitch peak at the 511/512 and 767/768 carries, both directions (`dac_carry`) | at most 2 LSB | 1.44 LSB | slow_cold |
+| Glitch impulse at the same carries (`dac_carry`) | at most 0.3 nV s | 0.104 nV s | fast |
+| Model against transistors by group: opamp A, opamp B, divider, core resistors (`model`) | at most 0.5 dB each | 0.006, 0.036, 0.124, 0.140 dB | slow_cold, slow, fast, fast |
+| R_INJ's return and R_F's series metal (`core_wiring`, goals) | at most 7 Ohm and 12 Ohm | 5.51 Ohm, 9.93 Ohm | drawn metal |
 | Link spread and bus drop (`core_wiring`, goals) | at most 60 Ohm and 0.2 mV | 9.49 Ohm, 0.015 mV | drawn metal |
 
 The glitch peak is the largest deviation of OUT from its final value, so about 1 LSB of it is the code step itself. The glitch came from the charge of the switch gates, not from the decoder's skew (doc/notes/carry-glitch.md). Supply rejection at code 512 is 57 dB at 1 kHz and 46 dB at 100 kHz at worst over the corners (`dac_psrr`, no limit).
 
 The model (doc/model.md) agrees with the transistors' noise within 0.13 dB in total and within 0.15 dB in each of its four groups. Its nominal ramp lay within 0.07 mV of the full 1024-code ramp on transistors at typical (doc/ramp.md), in a run made before the opamps were resized for noise. The decoder is routed by the stock OpenROAD flow and simulated as SPICE of kit cells in every whole-DAC bench (doc/logic.md).
 
-Every block's shortest benches, and the carry bench, were also run once outside CI at four crossings of process, supply, temperature and passives (fast transistors at 1.08 V and 125 C, slow at 1.32 V and -40 C, and each process with the other's passives), on the extracted core with the routed decoder. Every row with a limit is met there except the glitch peak at the two 1.32 V, −40 C crossings (2.06 and 2.15 LSB against 2 LSB), and `dac_wakeup` gave no figure at slow_cold_high, where ngspice stalled during the supply ramp. `doc/crossings.md` has the table and doc/notes/carry-glitch-crossings.md the runs behind the glitch.
+Before the core was redrawn, every block's shortest benches, and the carry bench, were also run once outside CI at four crossings of process, supply, temperature and passives (fast transistors at 1.08 V and 125 C, slow at 1.32 V and -40 C, and each process with the other's passives), on the extracted core with the routed decoder. Every row with a limit is met there except the glitch peak at the two 1.32 V, −40 C crossings (2.06 and 2.15 LSB against 2 LSB), and `dac_wakeup` gave no figure at slow_cold_high, where ngspice stalled during the supply ramp. `doc/crossings.md` has the table and doc/notes/carry-glitch-crossings.md the runs behind the glitch.
+
+## Two channels
+
+`twigdac_dual` (`spice/twigdac_dual.spice`) holds two channels, a and b, on one REF pin. Each channel has its own core (the same drawn cell as the single channel), drivers with decoder, opamp A and opamp B. One bias block, with a core for each channel, gives the four opamp currents, and one divider with its 135 pF filter feeds V_CM to both opamps B, each through 8 kOhm and 10 pF of its own.
+
+```
+ REF ─┬── channel a: core, drivers, opamp A, opamp B ── OUT_A        ◄── DA[9:0], EN_A
+      ├── channel b: core, drivers, opamp A, opamp B ── OUT_B        ◄── DB[9:0], EN_B
+      └── cmdiv ── VCMF, 135 pF ─┬─ 8 kOhm ── VCMF_A, 10 pF ── opamp B of a
+                                 └─ 8 kOhm ── VCMF_B, 10 pF ── opamp B of b
+      bias_dual: a core for each channel ── four opamp currents, on while either channel is on
+      standby: wake timers and code forcing ── DA, DB to the drivers, on_a and on_b to opamps A
+```
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | core supply |
+| REF | input | 0.9 V through 1 kOhm | reference of both channels; loaded by two ladders and the divider |
+| DA9 to DA0, DB9 to DB0 | input | CMOS levels | codes of channels a and b, each updated at up to 500 kS/s |
+| EN_A, EN_B | input | CMOS levels | each enables its channel; both low powers the whole dual down |
+| OUT_A, OUT_B | output | 0.18 to 0.88 V | each drives 20 pF in parallel with 50 kOhm to VSS |
+
+The subcircuit is `.subckt twigdac_dual da9 … da0 db9 … db0 en_a en_b ref out_a out_b vdd vss`.
+
+### Enable states
+
+A channel whose EN is low while the other's is high is in standby: its opamp A is off and its OUT is pulled to VSS, its opamp B runs, and its code is forced to 1023, which steers every leg to DUMP. Its ladder then draws the same current from REF as when it runs, so REF and V_CM do not move when the other channel changes state. Wake timers (rhigh and cap_cmim ramps in `wake_timer`, `spice/drivers.spice`) keep the legs in DUMP for about 1.3 us after EN rises (2.2 us at slow_cold), until opamp A holds VG, and keep opamp A and its bias on for about 1.2 us after EN falls, so no leg is on VG while A lets go of it. The bias block has a core for each channel, both on while either channel is, and the A outputs steer their current to VDD while off. The logic is a few kit cells around the timers, written by hand in `spice/drivers.spice`, because the flow would buffer every port and has no view of the timers.
+
+| EN_A | EN_B | Channel a | Channel b | Bias and both opamps B | Supply power at typical |
+|---|---|---|---|---|---|
+| high | high | running | running | on | 750 uW |
+| high | low | running | standby | on | 578 uW (larger of the two) |
+| low | high | standby | running | on | 578 uW (larger of the two) |
+| low | low | off | off | off | 48 nA (938 nA at 125 C) |
+
+Power is at code 512 on the running channels, from `dual_power`. With both EN low the ladders draw nothing, so REF rises to 0.877 V and V_CM with it. On a wake from there V_CM needs its filter's 1.1 us to follow REF back, so a channel takes about 7 us to 0.5 LSB (a `dual_settling` run at slow_cold started from power-down). Waking one channel while the other runs is not slowed, because REF sees the same load in standby.
+
+### Window
+
+Two ladders and the divider load the 1 kOhm source, so REFN is 0.821 V instead of 0.848 V, and every term of OUT with it. The dual's nominal line is the single channel's times 0.82109 / 0.84836 = 0.96786 (ideal resistors): 0.184 V + code × 0.6718 mV, code 512 at 0.5278 V. Its code-512 row is taken from that line. R_F and R_INJ of the common core were solved again so that both products keep their window at every corner (D1 and D6 of `doc/design_review.rst`).
+
+### Results
+
+Every locked row of the dual is met at every corner in the clean-clone CI run of 18225fa (`signoff run signoff/dual.toml`), which ended in SIGNOFF OPEN: the one row that fails is the project's DAC-to-DAC crosstalk peak, out of reach and listed in `signoff/pending`. Each figure is the worse channel over the three enable states (both on, a alone, b alone) wherever the state can change it; the core is extracted and the other blocks are schematics, as for the single channel.
+
+| Row | Limit | typical | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| Smallest step, both stepping and each alone (`dual_function`, LSB) | ≥ 0.2 | 0.988 | 1.001 | 0.912 | 1.018 |
+| Output noise at code 512, worse channel (`dual_noise`, uVrms) | ≤ 60 | 34.3 | 41.0 | 28.7 | 31.6 |
+| Output noise, stretch goal (uVrms) | ≤ 40 | 34.3 | **41.0** | 28.7 | 31.6 |
+| Code-512 error from 0.5278 V, worst of 30 samples (`dual_static`, mV) | ≤ 30 | 4.42 | | | |
+| Span at 1.08 V (`dual_span`, V) | ≥ 0.68 | 0.702 | 0.708 | 0.696 | 0.707 |
+| Code 0 at 1.08 V (V) | ≥ 0.15 | 0.177 | 0.181 | 0.174 | 0.179 |
+| Code 1023 at 1.08 V (V) | ≤ 0.93 | 0.879 | 0.889 | 0.869 | 0.886 |
+| Settling to 0.5 LSB, each channel's full-scale step (`dual_settling`, us) | ≤ 1.5 | 0.70 | 0.87 | 0.86 | 1.15 |
+| Phase margin of opamp B, worse buffer (`dual_buffer_loop`, deg) | ≥ 55 | 71.2 | 75.1 | 67.8 | 70.7 |
+| Start-up of all four bias currents (`dual_startup`, us) | ≤ 5 | 0.29 | 0.47 | 0.30 | 0.43 |
+| Supply power, both on at code 512 (`dual_power`, uW) | ≤ 1200 | 750 | | | |
+
+The noise stretch goal is missed at slow by 1.0 uVrms (a stretch row, so it gates nothing). Within the band each opamp B sees the divider's 8 kOhm and its own 8 kOhm in series, about twice the single channel's source, which adds about 3 uVrms at every corner; the single channel stays at 37.7 uVrms there. Crosstalk, in the dual's nominal LSB of 0.6718 mV, rows of the project:
+
+| Row | Limit | typical | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| DC crosstalk: victim at 512, the other at 0 and at 1023 (`dual_static`, LSB) | ≤ 0.25 | 0.0097 | 0.0130 | 0.0060 | 0.0156 |
+| DC crosstalk, worst of 30 mismatch samples at typical (LSB) | ≤ 0.25 | 0.026 | | | |
+| DAC-to-DAC peak: victim at 512, the other 0 to 1023 and back (`dual_settling`, LSB) | ≤ 1, pending | **2.08** | **1.78** | **2.42** | **2.09** |
+| DAC-to-DAC impulse (nV s) | ≤ 0.5 | 0.359 | 0.358 | 0.350 | 0.446 |
+| Enable crosstalk peak: victim at 512, the other's EN falls and rises (`dual_function`, LSB) | ≤ 1 | 0.543 | 0.473 | 0.625 | 0.515 |
+| Enable crosstalk impulse (nV s, no limit) | | 0.123 | 0.161 | 0.121 | 0.121 |
+
+The targets of the plan stand as stretch rows beside them: DC crosstalk 0.1 LSB is met, enable crosstalk 1 LSB is met, and the DAC-to-DAC target of 0.5 LSB is not. The DAC-to-DAC peak comes from the falling full-scale step: every leg of the stepping channel lands on its VG while its opamp A slews, VG rises by about 60 mV, its ladder draws about 3 uA less, REF rises by about 3 mV behind the 1 kOhm source, and the other channel's ladder current follows at once while its V_CM sits behind the filter. The rising step stays under 0.4 LSB at typical. A larger filter, 203 pF on REF and more capacitance across R_F were tried and none closed it within the settling row (doc/notes/dual-crosstalk-ref-path.md). A faster opamp A or a REF buffer would, and both change blocks that the single channel shares.
 
 ## Layout
 
@@ -102,7 +175,8 @@ The tools are those of this machine's chip image: ngspice 45 with the IHP SG13G2
 | `make setup test` | checks the tools, installs the Python packages, then runs the tests of the measurement code, the model, the logic scripts and the generated files |
 | `make layout` | draws the core into `build/core.gds` (not committed) and renders `doc/core_layout.png` |
 | `make typical` | draws the core, then simulates the whole DAC at the typical corner with every bench of a specification row and prints the figures |
-| `make signoff` | draws the core, then runs `signoff run` on `signoff/core.toml` and `signoff/twigdac.toml` with at most four runs at once: all corners, 30 mismatch samples, the model, the logic bench and flow, and the planted faults, which is what CI does after `make test` |
+| `make dual` | the same for the two-channel DAC, every bench of `signoff/dual.toml` at typical |
+| `make signoff` | draws the core, runs `signoff run` on `signoff/core.toml`, then on `signoff/twigdac.toml` and `signoff/dual.toml` side by side, each with at most four runs at once: all corners, 30 mismatch samples, the model, the logic bench and flow, and the planted faults, which is what CI does after `make test` |
 | `make decoder` | runs the stock OpenROAD flow on `rtl/decoder.sv` and regenerates the committed `flow/decoder_routed.v` and `spice/decoder.spice` |
 | `make ramp` | solves all 1024 codes of the whole DAC at typical and compares them with the model's ramp, outside CI (doc/ramp.md, about 75 CPU-minutes) |
 | `make skew` | simulates the drivers alone through the 511 to 512 carry at typical and slow (doc/logic.md) |
@@ -117,14 +191,14 @@ The estimated wire loads in `spice/twigdac.spice` (VG, VP, OUT, REF and VCMF) an
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a file: `opamp`, `core`, `drivers`, `bias`, `cmdiv`, the generated `decoder`, and the top cell `twigdac`, which only wires them |
+| `spice/` | one block a file: `opamp`, `core`, `drivers` (with the dual's `standby` and `wake_timer`), `bias` (its core and outputs, and the dual's `bias_dual`), `cmdiv`, the generated `decoder`, and the top cells `twigdac` and `twigdac_dual`, which wire them |
 | `rtl/` | `decoder.sv`, the switch decoder in SystemVerilog |
 | `flow/` | the stock OpenROAD flow's configuration and SDC for the decoder, the script that runs and times it, the committed routed netlist and the generator that turns it into SPICE (doc/logic.md) |
 | `layout/` | `core.py`, the klayout.db script that draws the core and reports its wire resistance |
 | `model/` | the Python model of the static errors and noise, and its command bench (doc/model.md) |
-| `benches/` | plain ngspice decks, one a bench, with the shared fixture (pin inverters, reference, load), two generated files with their generators, and the decoder's Icarus testbench with its runner |
-| `measure/` | the measurements that ngspice's own `meas` can't make (steps and DNL, settling, loop gain by double injection, noise shares and groups, wake-up, the carry glitch, the full ramp), run as the benches' post-processing |
-| `signoff/` | the configurations of the whole DAC (`twigdac.toml`, kind models, with the core extracted) and of the drawn core (`core.toml`, kind analog), the locked copies of the specification's limits, the list of open items, the crossing corners in `crossings/` and the benches run outside CI in `extra/` |
+| `benches/` | plain ngspice decks, one a bench, with the fixtures of both products (pin inverters, reference, loads), the generated code sequences and loop cuts with their generators, and the decoder's Icarus testbench with its runner |
+| `measure/` | the measurements that ngspice's own `meas` can't make (steps and DNL, settling, loop gain by double injection, noise shares and groups, wake-up, the carry glitch, the full ramp, and the dual's static readings, steps, crosstalk and wake in `dual.py` and `dual_transient.py`), run as the benches' post-processing |
+| `signoff/` | the configurations of the whole DAC (`twigdac.toml`, kind models, with the core extracted), of the two-channel DAC (`dual.toml`, kind models, the same cells) and of the drawn core (`core.toml`, kind analog), the locked copies of the specification's limits, the list of open items, the crossing corners in `crossings/` and the benches run outside CI in `extra/` |
 | `tests/` | pytest tests of `measure/`, `model/`, the logic scripts, the layout script's placement and wiring figures and the generated files; `tests/faults/` holds the planted faults |
 | `doc/` | the datasheet with its plots and their script, the design review, the model, the decoder, the full ramp, the crossing runs, the picture of the core and a note on each design failure met so far |
 
@@ -136,41 +210,37 @@ The planted faults and what catches them:
 | One of the four parallel units of R_F left out of the drawn core | `tests/faults/rf_unit_left_out.patch` | row `output_high` (code 1023 at 0.949 V at slow in `signoff sim`) |
 | Leg u3's drain bar drawn 10 um too long, onto the switch pair of u5 | `tests/faults/u3_drain_bar_short.patch` | LVS of the core |
 | The thermometer decoded with > instead of >=, so every unary leg switches one step late | `tests/faults/logic_thermometer_late.patch` | row `logic_bench` |
+| Both bias outputs of the dual's channel b switched by channel a's enable | `tests/faults/bias_b_gated_by_en_a.patch` | row `dual_bias_startup` of `signoff/dual.toml`, with b alone |
 
 ## Open items
 
-`signoff/pending` holds one row, `second_channel`: the two-channel DAC `twigdac_dual`, which shares the bias and the common-mode divider, is not built yet. Its locked limits are copied as `signoff/dual.limits.toml`, and no configuration includes them yet. Every row, cell and planted fault of the single channel is built, and every row with a limit is met, the noise stretch goal included. Noticed and left as they are:
+`signoff/pending` holds one row, `dual:spec:dac_crosstalk_peak`: the DAC-to-DAC crosstalk peak of the two-channel DAC, 1.78 to 2.42 LSB against the project's 1 LSB, which the recorded attempts of doc/notes/dual-crosstalk-ref-path.md show out of reach without a faster opamp A or a REF buffer. It is still run and printed at every corner, and its impulse row is met. Every other row, cell and planted fault of both products is built and met. Not met, with no row in the pending list:
 
-- The carry glitch misses its 2 LSB row at the crossings slow_cold_high and fast_passives_slow (1.32 V, −40 C), which are not locked corners. The gate edges follow the 39 kOhm rhigh, and the cold, high-supply crossings want a faster edge while the hot, low-supply one wants a slower one. No resistor tried met all of them (doc/notes/carry-glitch-crossings.md).
+- The dual's noise stretch goal of 40 uVrms at slow (41.0 uVrms), a stretch row.
+- The CPU time of CI: 257 CPU-minutes against the aim of 170, and 41.5 minutes on 8 cores against 30 (see below).
+- The model's stretch row `inl_yield` got one value of its two: at typical sample 1 the offset-spread deck of the model found no operating point without the transient fallback, and the model refuses such a run. The bias block's new hierarchy renamed its devices, which changes each device's mismatch draw, and the opamp's pull-down shrank in the same change; which of the two tipped the solve was not separated.
+
+Noticed and left as they are:
+
+- Waking the dual from full power-down takes about 7 us to 0.5 LSB, because V_CM follows REF back through its 135 pF filter. No row covers it.
+- The dual's bias block has a core for each channel instead of the plan's one shared core, so that its operating point converges (doc/notes/dual-gmin-wake-timer.md). It costs about 18 uW.
+- The opamps now pull OUT to VSS in about 1 us when disabled, instead of 20 ns, in both products (doc/notes/dual-enable-crosstalk.md).
+- The crossings of doc/crossings.md and the full ramp of doc/ramp.md were not run again on the redrawn core. Before it, the carry glitch missed its 2 LSB row at the crossings slow_cold_high and fast_passives_slow (2.06 and 2.15 LSB), and no gate resistor met all crossings (doc/notes/carry-glitch-crossings.md).
 - The routed decoder still brings u4's selects up to 0.44 ns after the binary selects at slow (`logic_flow`, `carry_skew_ns`). With ideal switches that skew is worth about 0.5 LSB of glitch, and the equal-depth decoder was not built (doc/notes/carry-glitch.md).
-- The 3 ns gate edges cross near mid-supply, so a leg that changes sides is briefly held by two weak switches. At slow_cold the node of leg u4 rises by 67 mV for a few nanoseconds at the 511 to 512 carry.
-- The charge dummies are 11 um wide because the drawn 10 um dummies left 7 fC at a carry where schematic devices of the same size left -3 fC. One micrometre of dummy width moves a carry by about 7 fC, about 2 LSB at fast. Why drawn and schematic dummies differ was not found.
-- The worst DNL at a major carry over the 30 samples rose from 0.343 to 0.514 LSB with this design, against 0.8 LSB. The extracted core gained devices, which changes which draw each device takes, and that was not separated from a change in the circuit. Without mismatch the DNL is 0.082 LSB at typical.
-- The code-512 error without mismatch is +1.79 mV at typical (`signoff sim signoff/twigdac.toml dac_static --corner typical --samples 0`), inside the plan's 2 mV budget for the systematic part. The full ramp of doc/ramp.md (+2.42 mV) was run before the opamps were resized and has not been run again.
-- Settling at slow_cold grew from 1.01 to 1.22 us and the wake-up there from 1.21 to 1.34 us, because the output stage also charges the larger Miller capacitor.
-- The layout repairs C1 (fill exclusion over the array) and C4 (shorter dummy rows) of `doc/design_review.rst` wait for the layout work that follows the second channel. R_F's series unit still sits in one row.
-- `benches/opamp_noise.sp` writes R_F and R_INJ out by hand. The model's decks now copy them from the extracted core.
-- The plan's core table counts 162 ladder units; the ladder has 148, and 162 includes R_F and R_INJ.
+- The 3 ns gate edges cross near mid-supply, so a leg that changes sides is briefly held by two weak switches.
+- The charge dummies are 11 um wide because the drawn 10 um dummies left 7 fC at a carry where schematic devices of the same size left -3 fC. Why drawn and schematic dummies differ was not found.
+- The layout repairs C1 (fill exclusion over the array) and C4 (shorter dummy rows) of `doc/design_review.rst` are not done. R_F's series unit still sits in one row.
+- `benches/opamp_noise.sp` writes R_F and R_INJ out by hand. The model's decks copy them from the extracted core.
+- The plan's core table counts 162 ladder units; the ladder has 148, and 164 with R_F and R_INJ.
 
 ## CI time
 
-A CI run of 2149b23, `.ci/run` in a clean clone with an empty HOME and a read-only copy of the shared folder beside it, passed in 27.7 minutes on 8 cores and took 105 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). Both `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS, and all four planted faults were caught. Its figures equal those of the tables above and of the datasheet, which were taken from a clean-clone run of 55dfcc3 with the same circuits and benches (25.7 minutes and 98 CPU-minutes). A run of 8f0055e, also the same, ran eight benches at once and took 16.3 minutes and 113 CPU-minutes, so `make signoff` runs at most four at once. The time of each bench comes from its run folders in the run of 2149b23 (one ngspice thread a run, so close to its CPU time; the flow uses up to three threads):
+A CI run of 18225fa, `.ci/run` in a clean clone with an empty HOME and a read-only copy of the shared folder beside it, passed in 41.5 minutes on 8 cores and took 257 CPU-minutes in all, set-up and tests included (`/usr/bin/time`). `make signoff` runs the core first, then the single channel and the dual side by side, each with at most four runs at once. `signoff/core.toml` and `signoff/twigdac.toml` ended in SIGNOFF PASS with their four planted faults caught, and `signoff/dual.toml` in SIGNOFF OPEN with only its pending row failing and its planted fault caught. The time of each configuration and its costliest benches comes from the run folders of that run (one ngspice thread a run, so close to its CPU time; eight runs side by side cost each about 40 % more CPU than one alone):
 
-| Bench | Runs | Minutes |
+| Configuration | Minutes of simulation | Costliest benches |
 |---|---|---|
-| dac_static | 30 samples | 33.0 |
-| dac_function | 4 corners | 25.0 |
-| bias_startup | 4 corners | 9.4 |
-| dac_wakeup | 4 corners | 6.3 |
-| dac_settling | 4 corners | 5.5 |
-| model | 4 corners, 2 samples | 4.7 |
-| dac_carry | 4 corners | 3.5 |
-| core_static | 30 samples | 3.0 |
-| buffer_loop | 4 corners | 2.5 |
-| dac_noise | 4 corners | 2.4 |
-| logic_flow | once | 1.5 |
-| main_loop, dac_span | 8 | 2.4 |
-| dac_powerdown, dac_power, dac_psrr, opamp_noise, cmdiv_ac, core_wiring, logic_bench | 22 | 2.1 |
-| planted faults | 4 | about 1.5 |
+| `signoff/core.toml` | 3.3 | core_static 3.2 (30 samples) |
+| `signoff/twigdac.toml` | 101 | dac_static 34.8 (30 samples), dac_function 27.0, bias_startup 9.2, dac_settling 5.7, dac_wakeup 4.6, model 4.5, dac_carry 4.4 |
+| `signoff/dual.toml` | 157 | dual_static 64.5 (34 runs), dual_function 47.3, dual_settling 18.0, dual_buffer_loop 9.4, dual_span 6.2, dual_noise 6.0, dual_power 4.6, dual_startup 1.2 |
 
-The routed decoder and the extracted core make `dac_static` and `dac_function` the costliest benches. CPU time on this machine moves by up to 40 % with the number of simulations running beside it (one sample of `dac_static` took 56 CPU-seconds alone and 67 to 93 with eight at once), and the same sources took 98 and 105 CPU-minutes in two clean runs. The aim of 100 CPU-minutes is therefore not met reliably. The next places to cut are the 70 us transient of `dac_wakeup`, whose EN cycle could be much shorter, the 20 ns step cap of `dac_function`, and the 100 us ramp of `bias_startup`. A machine with 2 cores would need about 55 minutes.
+The dual's operating points cost the most: each state is solved from zero by gmin stepping, about 20 CPU-seconds with the extracted cores, and `dual_static` solves six states in each of its 34 runs. The aims of 170 CPU-minutes and 30 minutes are therefore not met. The next places to cut are the operating points of `dual_static` (a continuation from one state to the next, which the drivers' cross-coupled gate pairs defeated so far, doc/notes/dual-operating-points.md), the function transients of both products, and the 100 us ramp of `bias_startup`. A machine with 2 cores, with two runs at a time and so less of the 40 %, would need about 110 to 130 minutes, which reaches the 120-minute limit of CI: until the cuts above are made, the dual's configuration is too costly for a 2-core machine.
