@@ -6,11 +6,10 @@ FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled reading exits non-zero.
 """
 
 import math
-import os
 import re
 import sys
 
-from .readings import MeasureError, check_operating_points, log_text
+from .readings import MeasureError, check_operating_points, command, log_text
 from .transfer import FULL_SCALE, MIDCODE
 
 # Nominal line of the dual
@@ -110,20 +109,7 @@ KINDS = {"static": static, "span": span}
 
 
 def main(argv):
-    if len(argv) not in (1, 2) or argv[0] not in KINDS:
-        print(__doc__, file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("measure: no folder given and SIGNOFF_DIR is unset", file=sys.stderr)
-        return 2
-    try:
-        lines = [f"{name} = {value:.6g}" for name, value in KINDS[argv[0]](folder)]
-    except MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return command(KINDS, argv, __doc__)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@
 FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled reading exits non-zero.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy
 
 from . import carry, dual, settling
-from .readings import MeasureError, columns, figures, log_text
+from .readings import MeasureError, columns, command, figures, log_text
 
 CHANNELS = ("a", "b")
 STATES = ("both", "alone")
@@ -63,6 +62,12 @@ def disturbance(time, volts, start, stop, unit=NOMINAL_LSB_V):
     impulse = numpy.trapezoid(numpy.abs(deviation), segment_time)
     shift = (final - numpy.interp(start, time, volts)) / unit
     return peak, impulse, shift
+
+
+def crosstalk(label, time, volts, start, stop):
+    """Peak and area of a victim's deviation, with its 'name = value' figures under label."""
+    peak, impulse, shift = disturbance(time, volts, start, stop)
+    return peak, impulse, [(f"{label}_peak_lsb", peak), (f"{label}_impulse_nvs", impulse * 1e9), (f"{label}_shift_lsb", shift)]
 
 
 def events(text, prefix, names):
@@ -132,13 +137,10 @@ def function(folder):
             if not start < stop:
                 raise MeasureError(f"EN_{channel.upper()} {direction}s at {start:g} s, after its window ends")
             victim = other(channel)
-            peak, impulse, shift = disturbance(time, outputs[f"out_{victim}"], start, stop)
+            peak, impulse, found = crosstalk(f"enable_{channel}_to_{victim}_{direction}", time, outputs[f"out_{victim}"], start, stop)
             peaks.append(peak)
             impulses.append(impulse)
-            label = f"enable_{channel}_to_{victim}_{direction}"
-            yield f"{label}_peak_lsb", peak
-            yield f"{label}_impulse_nvs", impulse * 1e9
-            yield f"{label}_shift_lsb", shift
+            yield from found
     yield "enable_peak_lsb", max(peaks)
     yield "enable_impulse_nvs", max(impulses) * 1e9
 
@@ -168,13 +170,10 @@ def settling_times(folder):
 
         victim = other(channel)
         for direction, start, stop in (("rise", rise, fall), ("fall", fall, end)):
-            peak, impulse, shift = disturbance(time, outputs[f"out_{victim}"], start, stop)
+            peak, impulse, found = crosstalk(f"crosstalk_{channel}_to_{victim}_{direction}", time, outputs[f"out_{victim}"], start, stop)
             peaks.append(peak)
             impulses.append(impulse)
-            label = f"crosstalk_{channel}_to_{victim}_{direction}"
-            yield f"{label}_peak_lsb", peak
-            yield f"{label}_impulse_nvs", impulse * 1e9
-            yield f"{label}_shift_lsb", shift
+            yield from found
     yield "settle_us", max(times) * 1e6
     yield "crosstalk_peak_lsb", max(peaks)
     yield "crosstalk_impulse_nvs", max(impulses) * 1e9
@@ -184,20 +183,7 @@ KINDS = {"function": function, "settling": settling_times}
 
 
 def main(argv):
-    if len(argv) not in (1, 2) or argv[0] not in KINDS:
-        print(__doc__, file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("measure: no folder given and SIGNOFF_DIR is unset", file=sys.stderr)
-        return 2
-    try:
-        lines = [f"{name} = {value:.6g}" for name, value in KINDS[argv[0]](folder)]
-    except MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return command(KINDS, argv, __doc__)
 
 
 if __name__ == "__main__":

@@ -5,14 +5,13 @@
 FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled reading exits non-zero.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy
 
 from . import carry, loop, noise, settling, transfer
-from .readings import MeasureError, check_operating_points, code_outputs, columns, figures, log_text
+from .readings import MeasureError, check_operating_points, code_outputs, columns, command, figures, log_text
 
 
 def function(folder):
@@ -104,20 +103,7 @@ KINDS = {"function": function, "static": static, "core": core_static, "settling"
 
 
 def main(argv):
-    if len(argv) not in (1, 2) or argv[0] not in KINDS:
-        print(__doc__, file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("measure: no folder given and SIGNOFF_DIR is unset", file=sys.stderr)
-        return 2
-    try:
-        lines = [f"{name} = {value:.6g}" for name, value in KINDS[argv[0]](folder)]
-    except MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return command(KINDS, argv, __doc__)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Figures and waveforms that the benches leave in their run folder."""
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy
@@ -83,3 +85,24 @@ def columns(path, count):
     if len(rows) < 2:
         raise MeasureError(f"{path} holds fewer than two rows")
     return numpy.array(rows)
+
+
+def command(kinds, argv, usage):
+    """Runs kinds[argv[0]] on a run folder (argv[1] or $SIGNOFF_DIR) and prints its 'name = value' lines.
+
+    Returns 2 for a wrong call, 1 for any missing or garbled reading, with no figure printed.
+    """
+    if len(argv) not in (1, 2) or argv[0] not in kinds:
+        print(usage, file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("measure: no folder given and SIGNOFF_DIR is unset", file=sys.stderr)
+        return 2
+    try:
+        lines = [f"{name} = {value:.6g}" for name, value in kinds[argv[0]](folder)]
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

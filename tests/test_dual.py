@@ -58,6 +58,12 @@ def test_static_known_answers(tmp_path, capsys):
     assert found["out_a_a_alone_v"] == pytest.approx(MID - 0.004, abs=1e-6)
 
 
+def assert_refused(capsys, kind, folder):
+    code, out = run(capsys, kind, folder)
+    assert code == 1
+    assert out == ""
+
+
 @pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
 def test_static_picks_the_worse_channel(tmp_path, capsys, first, second):
     offsets = {first: (0.003, 0.003 + 0.2 * UNIT, 0.003), second: (-0.006, -0.006 + 0.02 * UNIT, -0.006)}
@@ -80,9 +86,7 @@ def test_static_swapped_state_shows(tmp_path, capsys):
     readings = static_readings(a=(0.0, 0.3 * UNIT, 0.0))
     readings[("b_alone", "a", 512)] = readings.pop(("a_alone", "a", 512))
     write(tmp_path, readings)
-    code, out = run(capsys, "static", tmp_path)
-    assert code == 1
-    assert out == ""
+    assert_refused(capsys, "static", tmp_path)
 
 
 @pytest.mark.parametrize("missing", [("both_other0", "a", 512), ("both_other1023", "b", 512), ("b_alone", "b", 512)])
@@ -90,38 +94,28 @@ def test_static_missing_reading_fails(tmp_path, capsys, missing):
     readings = static_readings()
     del readings[missing]
     write(tmp_path, readings)
-    code, out = run(capsys, "static", tmp_path)
-    assert code == 1
-    assert out == ""
+    assert_refused(capsys, "static", tmp_path)
 
 
 def test_static_transient_operating_point_fails(tmp_path, capsys):
     write(tmp_path, static_readings(), ["Note: Transient op started", "Note: Transient op finished successfully"])
-    code, out = run(capsys, "static", tmp_path)
-    assert code == 1
-    assert out == ""
+    assert_refused(capsys, "static", tmp_path)
 
 
 @pytest.mark.parametrize("line", ["reading_both_other0_a_c512 = 0.52x", "reading_both_other0_a_c512 = nan", "reading_both_other0_a = 0.5",
                                   "reading_both_other0_a_c512 = 0.5 0.6"])
 def test_static_garbled_line_fails(tmp_path, capsys, line):
     write(tmp_path, static_readings(), [line])
-    code, out = run(capsys, "static", tmp_path)
-    assert code == 1
-    assert out == ""
+    assert_refused(capsys, "static", tmp_path)
 
 
 def test_static_reading_printed_twice_fails(tmp_path, capsys):
     write(tmp_path, static_readings(), [f"reading_a_alone_a_c512 = {MID + 0.001:.10e}"])
-    code, out = run(capsys, "static", tmp_path)
-    assert code == 1
-    assert out == ""
+    assert_refused(capsys, "static", tmp_path)
 
 
 def test_missing_log_fails(tmp_path, capsys):
-    code, out = run(capsys, "static", tmp_path)
-    assert code == 1
-    assert out == ""
+    assert_refused(capsys, "static", tmp_path)
 
 
 def test_span_known_answers(tmp_path, capsys):
@@ -156,9 +150,7 @@ def test_span_swapped_channel_shows(tmp_path, capsys):
 
 def test_span_swapped_codes_fail(tmp_path, capsys):
     write(tmp_path, span_readings(b_alone=(0.87, 0.18)))
-    code, out = run(capsys, "span", tmp_path)
-    assert code == 1
-    assert out == ""
+    assert_refused(capsys, "span", tmp_path)
 
 
 @pytest.mark.parametrize("missing", [("both", "b", 0), ("a_alone", "a", 1023), ("b_alone", "b", 0)])
@@ -166,15 +158,11 @@ def test_span_missing_reading_fails(tmp_path, capsys, missing):
     readings = span_readings()
     del readings[missing]
     write(tmp_path, readings)
-    code, out = run(capsys, "span", tmp_path)
-    assert code == 1
-    assert out == ""
+    assert_refused(capsys, "span", tmp_path)
 
 
 def test_span_garbled_case_fails(tmp_path, capsys):
-    code, out = run(capsys, "span", CASES / "dual_span_garbled")
-    assert code == 1
-    assert out == ""
+    assert_refused(capsys, "span", CASES / "dual_span_garbled")
 
 
 def test_unknown_kind_is_refused(tmp_path, capsys):
