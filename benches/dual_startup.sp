@@ -5,8 +5,8 @@ twigdac_dual bias start-up: all four opamp currents after a supply ramp and afte
 .include ../spice/opamp.spice
 .include ../spice/bias.spice
 
-* The whole dual would cost far more and hides its bias lines, so the bench holds the shared
-* bias and its four real loads, wired as in twigdac_dual.
+* The whole dual would cost far more and hides its bias lines, so the bench holds the bias
+* block and its four real loads, wired as in twigdac_dual.
 
 * Supply, ramped from zero unless powered
 Vsupply vdd 0 PWL(0 {vdd*powered} 1u {vdd*powered} {1u+ramp} {vdd})
