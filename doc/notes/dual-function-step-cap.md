@@ -9,3 +9,5 @@ Fix: the cap is 10 ns. The slow_cold sequence then ran to its end in 668 CPU sec
 The 10 ns cap is not a full fix. With it the bench ran at typical (714 CPU seconds) and slow_cold (716), but at fast it stopped the same way at 12.0003 us, just after both channels stepped to code 511, after 199 CPU seconds (`signoff sim signoff/dual.toml dual_function --corner fast --schematic --samples 0`). Still open: the next thing to try is the single channel's remedy list (gear with a tighter reltol is fixed by the configuration, so pin edges slower than 1 ns or a larger chgtol are the candidates).
 
 Since the operating point converges at every corner (doc/notes/dual-gmin-wake-timer.md), the bench starts from it again with the 20 ns cap and runs a 28 us sequence with codes 511 and 512 in each state.
+
+On the extracted core in the clean-clone CI run of fbaae20 that 28 us sequence stalled at slow_cold with 'timestep too small; trouble with node "db7"' at 6.1 us, 0.1 us after a code edge of channel b while it was parked behind the forcing gates; `dual_settling` stalled the same way at typical at 2.5 us with its 20 ns cap (schematic, `signoff sim`). Fix: the sequence no longer changes a parked channel's code, and both benches run with a 10 ns cap. In the CI run of 18225fa both gave figures at all four corners, `dual_function` at 11 CPU-minutes a corner at slow_cold.
