@@ -229,7 +229,7 @@ The plan's second channel and the draft rows of the dual were reviewed before it
    * - D3
      - A disabled channel that opens every switch moves REFN between 0.821 and 0.848 V, and the running channel's OUT by 3.3 % each time the other EN toggles.
      - high
-     - While either EN is high, a disabled channel is in standby: A off and OUT at VSS, B on, its code forced to 1023 so every leg is in DUMP. A wake timer of about 1.4 us keeps the legs in DUMP after EN rises until A holds VG, and keeps A and its bias on for about 1.2 us after EN falls. The A outputs of the bias steer their current to VDD while off, and the opamps' OUT pull-down takes about 1 us, because the first cut's switched outputs and 20 ns pull-down kicked the other channel by up to 4.2 LSB (doc/notes/dual-enable-crosstalk.md).
+     - While either EN is high, a disabled channel is in standby: A off and OUT at VSS, B on, its code forced to 1023 so every leg is in DUMP. A wake timer keeps the legs in DUMP after EN rises until A holds VG, about 1.4 us at typical after a long standby, and keeps A and its bias on for about as long after EN falls. The A outputs of the bias steer their current to VDD while off, and the opamps' OUT pull-down takes about 1 us, because the first cut's switched outputs and 20 ns pull-down kicked the other channel by up to 4.2 LSB (doc/notes/dual-enable-crosstalk.md).
      - ``dual_static`` without mismatch: code 512 moves by 0.0097 LSB at typical between the other channel at code 0 and 1023. Enable crosstalk, row ``enable_crosstalk_peak`` (at most 1 LSB): 0.543, 0.473, 0.625 and 0.515 LSB at typical, slow, fast and slow_cold. Every locked row of ``signoff/dual.toml`` takes the worse channel over both on, a alone and b alone.
    * - D4
      - Rows with both channels enabled and one stepping would pass a shared B, a channel whose bias is gated by the other's EN, or a starved channel.

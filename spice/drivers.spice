@@ -224,8 +224,9 @@ xhold_b1 code_b1 db1 park_b vdd vss sg13g2_or2_1
 xhold_b0 code_b0 db0 park_b vdd vss sg13g2_or2_1
 .ends standby
 
-* Wake timer: park falls about 1 us after EN rises and rises with EN at once; on, which enables
-* opamp A and its bias, rises with EN and falls about 1 us after it
+* Wake timer: park falls about 1.4 us after EN rises (typical) and rises with EN at once; on, which
+* enables opamp A and its bias, rises with EN and falls about as long after it. Each delay is full
+* only after a long time in the other state, because its ramp recharges through the same resistor.
 * The two delays have a ramp each, and each ramp sits at 0 V in the state where it decides its
 * output: the wake ramp while EN is high, the hold ramp while EN is low. Gmin stepping pulls every
 * node toward 0 V and frees the 820 kOhm ramps last, so a shared ramp parked the enabled channel

@@ -100,16 +100,16 @@ The subcircuit is `.subckt twigdac_dual da9 … da0 db9 … db0 en_a en_b ref ou
 
 ### Enable states
 
-A channel whose EN is low while the other's is high is in standby: its opamp A is off and its OUT is pulled to VSS, its opamp B runs, and its code is forced to 1023, which steers every leg to DUMP. Its ladder then draws the same current from REF as when it runs, so REF and V_CM do not move when the other channel changes state. Wake timers (rhigh and cap_cmim ramps in `wake_timer`, `spice/drivers.spice`) keep the legs in DUMP for about 1.3 us after EN rises (2.2 us at slow_cold), until opamp A holds VG, and keep opamp A and its bias on for about 1.2 us after EN falls, so no leg is on VG while A lets go of it. The bias block has a core for each channel, both on while either channel is, and the A outputs steer their current to VDD while off. The logic is a few kit cells around the timers, written by hand in `spice/drivers.spice`, because the flow would buffer every port and has no view of the timers.
+A channel whose EN is low while the other's is high is in standby: its opamp A is off and its OUT is pulled to VSS, its opamp B runs, and its code is forced to 1023, which steers every leg to DUMP. Its ladder then draws the same current from REF as when it runs, so REF and V_CM do not move when the other channel changes state. Wake timers (rhigh and cap_cmim ramps in `wake_timer`, `spice/drivers.spice`) keep the legs in DUMP for about 1.4 us after EN rises (2.2 us at slow_cold, the timer alone in doc/notes/dual-gmin-wake-timer.md), until opamp A holds VG, and keep opamp A and its bias on for about as long after EN falls, so no leg is on VG while A lets go of it. Both delays are those after a long time in the other state, because each ramp recharges through its resistor while EN sits there: after a short standby the legs leave DUMP sooner. The bias block has a core for each channel, both on while either channel is, and the A outputs steer their current to VDD while off. The logic is a few kit cells around the timers, written by hand in `spice/drivers.spice`, because the flow would buffer every port and has no view of the timers.
 
 | EN_A | EN_B | Channel a | Channel b | Bias and both opamps B | Supply power at typical |
 |---|---|---|---|---|---|
 | high | high | running | running | on | 750 uW |
 | high | low | running | standby | on | 578 uW (larger of the two) |
 | low | high | standby | running | on | 578 uW (larger of the two) |
-| low | low | off | off | off | 48 nA (938 nA at 125 C) |
+| low | low | off | off | off | 48 nA (938 nA at slow, ss at 125 C) |
 
-Power is at code 512 on the running channels, from `dual_power`. With both EN low the ladders draw nothing, so REF rises to 0.877 V and V_CM with it. On a wake from there V_CM needs its filter's 1.1 us to follow REF back, so a channel takes about 7 us to 0.5 LSB (a `dual_settling` run at slow_cold started from power-down). Waking one channel while the other runs is not slowed, because REF sees the same load in standby.
+Power is at code 512 on the running channels, from `dual_power`. Fast transistors at 125 C, which no locked corner holds, leak several times more than the slow corner with both EN low. With both EN low the ladders draw nothing, so REF rises to 0.877 V and V_CM with it. On a wake from there V_CM follows REF back only through its filter's 1.1 us time constant, and while the wake timer still holds the code at 1023, OUT rises above the output window before it comes down to its code. The time of this wake to 0.5 LSB was not measured on the present circuit. Waking one channel while the other runs is not slowed, because REF sees the same load in standby.
 
 ### Window
 
@@ -164,7 +164,7 @@ The extraction is capacitance only, so the script computes the metal resistance 
 | EN | input | CMOS levels | high enables; low turns the bias and both opamps off, opens every switch and pulls OUT to VSS |
 | OUT | output | 0.19 to 0.90 V | drives 20 pF in parallel with 50 kOhm to VSS |
 
-The subcircuit is `.subckt twigdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 en ref out vdd vss` in `spice/twigdac.spice`. With EN low the divider stays on REF and draws about 22 uA from the reference, and the supply draws only the leakage of the off devices: 21 nA at typical, 447 nA at slow (125 C) and 1.4 nA at slow_cold (`dac_powerdown`).
+The subcircuit is `.subckt twigdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 en ref out vdd vss` in `spice/twigdac.spice`. With EN low the divider stays on REF and draws about 22 uA from the reference, and the supply draws only the leakage of the off devices: 20 nA at typical, 446 nA at slow (ss, 125 C), 35 nA at fast and 1.3 nA at slow_cold (`dac_powerdown`). Fast transistors at 125 C, which no locked corner holds, leak several times more.
 
 ## Using it
 
@@ -222,7 +222,7 @@ The planted faults and what catches them:
 
 Noticed and left as they are:
 
-- Waking the dual from full power-down takes about 7 us to 0.5 LSB, because V_CM follows REF back through its 135 pF filter. No row covers it.
+- Waking the dual from full power-down is slow, because V_CM follows REF back through its 135 pF filter, and OUT rises above the output window while the wake timer holds the code at 1023. No row covers it, and its time to 0.5 LSB was not measured on the present circuit.
 - The dual's bias block has a core for each channel instead of the plan's one shared core, so that its operating point converges (doc/notes/dual-gmin-wake-timer.md). It costs about 18 uW.
 - The opamps now pull OUT to VSS in about 1 us when disabled, instead of 20 ns, in both products (doc/notes/dual-enable-crosstalk.md).
 - The crossings of doc/crossings.md and the full ramp of doc/ramp.md were not run again on the redrawn core. Before it, the carry glitch missed its 2 LSB row at the crossings slow_cold_high and fast_passives_slow (2.06 and 2.15 LSB), and no gate resistor met all crossings (doc/notes/carry-glitch-crossings.md).

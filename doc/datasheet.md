@@ -182,7 +182,7 @@ At the 512 to 511 carry all seven binary legs move to the dump node while u4 mov
 
 After a 1 us supply ramp, or after EN rises on a powered supply, OUT reaches 0.5 LSB of its final value within 1.35 us at every corner (`dac_wakeup`). The bias start-up inside that is 0.40 us at worst.
 
-With EN low the supply current is leakage only: 20 nA at 27 C and 446 nA at 125 C (`dac_powerdown`, code 512). OUT falls to VSS in about 1 us after EN falls. The divider still draws about 22 uA from REF.
+With EN low the supply current is leakage only: 20 nA at typical (27 C) and 446 nA at slow (ss, 1.08 V, 125 C) (`dac_powerdown`, code 512). Fast transistors at 125 C, which the specified ranges allow but no locked corner holds, leak several times more. OUT falls to VSS in about 1 us after EN falls. The divider still draws about 22 uA from REF.
 
 Supply ripple reaches OUT 57 dB down at 1 kHz and 46 dB down at 100 kHz at worst over the corners (`dac_psrr`, code 512). The code and EN pins' drivers were kept on a quiet supply of their own there.
 
@@ -221,15 +221,15 @@ The subcircuit is `.subckt twigdac_dual da9 … da0 db9 … db0 en_a en_b ref ou
 
 ### Enable states
 
-While either EN is high, a channel whose own EN is low is in standby: its opamp A is off with OUT pulled to VSS, its opamp B runs, and its code is forced to 1023, so every leg sits in DUMP and its ladder draws the same current from REF as when it runs. The other channel's REF node and V_CM therefore do not move when a channel enters or leaves standby. After EN rises, a wake timer (about 1.4 us at typical, 2.2 us at slow_cold) keeps the legs in DUMP until opamp A holds VG. After EN falls the legs go to DUMP at once, and opamp A and its bias stay on for about 1.2 us (1.5 us at slow_cold), so no leg is on VG while A lets go of it. With both EN low everything is off, as in the single channel.
+While either EN is high, a channel whose own EN is low is in standby: its opamp A is off with OUT pulled to VSS, its opamp B runs, and its code is forced to 1023, so every leg sits in DUMP and its ladder draws the same current from REF as when it runs. The other channel's REF node and V_CM therefore do not move when a channel enters or leaves standby. After EN rises, a wake timer keeps the legs in DUMP until opamp A holds VG: about 1.4 us at typical and 2.2 us at slow_cold (the `wake_timer` cell alone, doc/notes/dual-gmin-wake-timer.md). After EN falls the legs go to DUMP at once, and opamp A and its bias stay on for about as long as the wake delay at the same corner, so no leg is on VG while A lets go of it. Both delays are those after a long time in the other state: each ramp recharges through its resistor while EN sits there, so after a short standby the legs leave DUMP sooner. With both EN low everything is off, as in the single channel.
 
 | State | EN_A | EN_B | Supply power at typical, code 512 (`dual_power`) |
 |---|---|---|---|
 | both running | high | high | 750 uW (at most 1200 uW) |
 | one running, one in standby | high, low or low, high | | 578 uW, the larger of the two |
-| powered down | low | low | 48 nA at 27 C, 938 nA at 125 C |
+| powered down | low | low | 48 nA at typical, 938 nA at slow (ss, 1.08 V, 125 C); several times more with fast transistors at 125 C |
 
-With both EN low the ladders draw nothing, so REF rises to 0.877 V and V_CM with it, and on a wake from there V_CM needs its filter's 1.1 us to follow REF back: a channel then takes about 7 us to 0.5 LSB (`dual_settling` at slow_cold started from power-down, a run outside CI). Waking one channel while the other runs is not slowed.
+With both EN low the ladders draw nothing, so REF rises to 0.877 V and V_CM with it, and on a wake from there V_CM follows REF back only through its filter's 1.1 us time constant. While the wake timer still holds the code at 1023, OUT rises above the output window before it comes down to its code. The time of this wake to 0.5 LSB was not measured on the present circuit, and no row covers it. Waking one channel while the other runs is not slowed.
 
 ### Characteristics of the dual
 

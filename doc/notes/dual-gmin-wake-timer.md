@@ -20,7 +20,7 @@ A single ramp driven from EN inverted, tried first, fixed the states with both c
 | typical | 1.348 | 1.356 | 1.166 | 1.166 | 1.28 | 0.22 |
 | slow_cold | 2.141 | 2.191 | 1.458 | 1.457 | 2.26 | 0.86 |
 
-Park still rises within 0.2 ns of EN falling, as before.
+Park still rises within 0.2 ns of EN falling, as before. The on column is shorter than the park column, which fits a hold ramp that had not fully recharged before EN fell: the two ramps have nearly the same resistor and capacitor, so after a long time with EN high the hold lasts about as long as the wake delay.
 
 ## Shared bias
 

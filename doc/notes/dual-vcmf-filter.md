@@ -17,4 +17,4 @@ The peak row (1 LSB) is still missed on the falling step, by the REF path. A lar
 
 ## Cost at wake-up from power-down
 
-With both ENs low the ladders draw nothing, so REFN rises to 0.877 V and VCMF to 0.259 V. When either channel wakes, REFN falls to 0.821 V at once, but VCMF follows only with the filter's time constant, about 1.1 us with 135 pF (0.33 us with 41 pF). Each OUT starts about 70 mV high at code 512, because VCMF reaches OUT with a gain of about 4.2. In the slow_cold run of `dual_settling` started from power-down, OUT_B at code 512 was 78 mV high 2.4 us after EN rose, 14 mV high at 4.4 us, 6.4 mV at 5.4 us and 1.5 mV at 7.3 us. Waking from full power-down therefore takes about 7 us to 0.5 LSB with 135 pF, against an estimated 2 us with 41 pF. No row covers this wake-up, and waking one channel while the other runs is not affected, because REF sees the same load in standby.
+With both ENs low the ladders draw nothing, so REFN rises to 0.877 V and VCMF to 0.259 V. When either channel wakes, REFN falls to 0.821 V at once, but VCMF follows only with the filter's time constant, about 1.1 us with 135 pF (0.33 us with 41 pF). VCMF reaches OUT with a gain of about 4.2, so each OUT starts high, and while the wake timer still holds the code at 1023 it rises above the output window before it comes down to its code. The time of this wake to 0.5 LSB was not measured on the present circuit. No row covers it, and waking one channel while the other runs is not affected, because REF sees the same load in standby.
